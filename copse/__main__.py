@@ -1,0 +1,5 @@
+import sys
+
+from copse.cli import main
+
+sys.exit(main())

@@ -1,0 +1,126 @@
+# ==============================================================================
+# cli.py   the copse command
+# ==============================================================================
+
+import argparse
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from copse import netlist, spec as specs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KLAYOUT_PATH = "{pdk_root}/ihp-sg13g2/libs.tech/klayout"
+
+# What is still to come, with the open item that tracks it in signoff/pending
+NOT_BUILT = {
+    "extract": "copse:extract",
+    "bound":   "copse:bound",
+    "fit":     "copse:fit",
+    "size":    "copse:size",
+}
+
+
+def _pdk_root():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = pathlib.Path(pdk_root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SystemExit(f"copse: the kit ihp-sg13g2 is not under PDK_ROOT ({pdk_root})")
+    return pdk_root
+
+
+# ------------------------------------------------------------------------------
+# build
+# ------------------------------------------------------------------------------
+
+def build(arguments):
+    try:
+        design = specs.load(arguments.spec)
+    except specs.SpecError as error:
+        print(f"copse build: {error}", file=sys.stderr)
+        return 1
+
+    names = arguments.cells or [cell.name for cell in design.cells]
+    for name in names:
+        design.cell(name)
+    folder = pathlib.Path(arguments.out)
+
+    # netlists
+    written = netlist.write(design, folder)
+    for path in written:
+        if path.stem in names:
+            print(f"copse build: wrote {path}")
+
+    # layouts
+    if arguments.no_layout:
+        return 0
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        print("copse build: klayout is not on PATH", file=sys.stderr)
+        return 1
+    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH.format(pdk_root=_pdk_root()))
+    command = [klayout, "-zz", "-r", str(ROOT / "copse" / "layout" / "tiler.py"),
+               "-rd", f"root={ROOT}", "-rd", f"spec={arguments.spec}",
+               "-rd", f"out={folder}", "-rd", f"cells={','.join(names)}"]
+    result = subprocess.run(command, env=environment)
+    if result.returncode != 0:
+        print("copse build: the tiler failed", file=sys.stderr)
+        return 1
+    missing = [name for name in names if not (folder / f"{name}.gds").is_file()]
+    if missing:
+        print(f"copse build: the tiler wrote no GDS for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# verify
+# ------------------------------------------------------------------------------
+
+def verify(arguments):
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        print("copse verify: signoff is not on PATH", file=sys.stderr)
+        return 1
+    return subprocess.run([signoff, "run", arguments.config], cwd=ROOT).returncode
+
+
+def not_built(arguments):
+    item = NOT_BUILT[arguments.command]
+    print(f"copse {arguments.command}: not built yet (open item {item} in signoff/pending)", file=sys.stderr)
+    return 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="copse", description="MFB-weighted sizing of a UWB LNA")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("build", help="write the netlists and layouts of the cells")
+    command.add_argument("--spec", default="specs/uwb_rx.toml")
+    command.add_argument("--out", default="build/cells")
+    command.add_argument("--no-layout", action="store_true", help="write the netlists only")
+    command.add_argument("cells", nargs="*", help="cells to build (default: every cell)")
+    command.set_defaults(run=build)
+
+    command = commands.add_parser("verify", help="run signoff on what was built")
+    command.add_argument("--config", default="signoff/lna.toml")
+    command.set_defaults(run=verify)
+
+    for name in NOT_BUILT:
+        command = commands.add_parser(name, help="not built yet")
+        command.set_defaults(run=not_built)
+
+    arguments, extra = parser.parse_known_args(argv)
+    if extra and arguments.command not in NOT_BUILT:
+        parser.error(f"unrecognised arguments: {' '.join(extra)}")
+    try:
+        return arguments.run(arguments)
+    except specs.SpecError as error:
+        print(f"copse {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

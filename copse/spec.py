@@ -1,0 +1,220 @@
+# ==============================================================================
+# spec.py   design inputs and cell sizes from specs/uwb_rx.toml
+# ==============================================================================
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+
+from copse import units
+
+KITS = ("ihp-sg13g2",)
+GRID = 5e-9
+
+
+class SpecError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Schema
+# ------------------------------------------------------------------------------
+# Each key maps to (type, least, greatest); a value type is a SPICE number.
+
+SECTIONS = {
+    "band": {
+        "start":            ("value", 1e6, 100e9),
+        "stop":             ("value", 1e6, 100e9),
+    },
+    "pulse": {
+        "shape":            ("choice", ("doublet",), None),
+        "sigma":            ("value", 1e-12, 100e-9),
+    },
+    "source": {
+        "resistance":       ("value", 1.0, 1e4),
+    },
+    "supply": {
+        "vdd":              ("value", 0.5, 1.65),
+    },
+    "offchip": {
+        "la":               ("value", 0.0, 100e-9),
+        "la_q":             ("value", 1.0, 1000.0),
+        "la_q_frequency":   ("value", 1e6, 100e9),
+        "dc_block":         ("value", 1e-12, 1e-6),
+        "pad":              ("value", 0.0, 10e-12),
+        "port":             ("value", 1.0, 1e4),
+        "iref":             ("value", 1e-7, 1e-2),
+    },
+}
+
+# Least sizes are the kit's device limits; a finger under 0.3 um must sit on a
+# 10 nm grid, because the PCell draws it without contacts otherwise.
+CELL_KINDS = {
+    "nmos_array": {
+        "model":            ("choice", ("sg13_lv_nmos",), None),
+        "length":           ("length", 0.13e-6, 10e-6),
+        "finger_width":     ("finger", 0.15e-6, 10e-6),
+        "fingers":          ("even", 2, 1000),
+    },
+    "cmim_array": {
+        "unit_width":       ("length", 1.14e-6, 75e-6),
+        "unit_length":      ("length", 1.14e-6, 75e-6),
+        "rows":             ("count", 1, 64),
+        "columns":          ("count", 1, 64),
+    },
+    "rppd_string": {
+        "width":            ("length", 0.5e-6, 100e-6),
+        "length":           ("length", 0.5e-6, 1000e-6),
+        "segments":         ("count", 1, 100),
+    },
+}
+
+NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    values: dict
+
+    def __getitem__(self, key):
+        return self.values[key]
+
+
+@dataclass
+class Spec:
+    path: str
+    kit: str
+    sections: dict
+    cells: list = field(default_factory=list)
+
+    def cell(self, name):
+        for cell in self.cells:
+            if cell.name == name:
+                return cell
+        raise SpecError(f"{self.path}: no cell named {name!r}")
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def _on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _check(where, key, raw, rule, errors):
+    kind, least, greatest = rule
+
+    if kind == "choice":
+        if raw not in least:
+            errors.append(f"{where}.{key} = {raw!r}: must be one of {', '.join(least)}")
+        return raw
+
+    if kind in ("count", "even"):
+        if isinstance(raw, bool) or not isinstance(raw, int):
+            errors.append(f"{where}.{key} = {raw!r}: must be a whole number")
+            return None
+        if raw < least or raw > greatest:
+            errors.append(f"{where}.{key} = {raw}: must lie from {least} to {greatest}")
+        elif kind == "even" and raw % 2:
+            errors.append(f"{where}.{key} = {raw}: must be even, so that both ends are sources")
+        return raw
+
+    try:
+        value = units.parse(raw)
+    except ValueError as error:
+        errors.append(f"{where}.{key}: {error}")
+        return None
+    if value < least * (1 - 1e-9) or value > greatest * (1 + 1e-9):
+        errors.append(f"{where}.{key} = {raw!r}: must lie from {units.spice(least)} to {units.spice(greatest)}")
+    elif kind in ("length", "finger") and not _on_grid(value, GRID):
+        errors.append(f"{where}.{key} = {raw!r}: must lie on the 5 nm grid")
+    elif kind == "finger" and value < 0.3e-6 and not _on_grid(value, 2 * GRID):
+        errors.append(f"{where}.{key} = {raw!r}: a finger under 0.3 um must be a multiple of 10 nm")
+    return value
+
+
+def _section(where, table, schema, errors):
+    values = {}
+    for key in table:
+        if key not in schema:
+            errors.append(f"{where}: unknown key {key!r}")
+    for key, rule in schema.items():
+        if key not in table:
+            errors.append(f"{where}: missing key {key!r}")
+            continue
+        values[key] = _check(where, key, table[key], rule, errors)
+    return values
+
+
+def parse(text, path="<spec>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+
+    errors = []
+    known = {"kit", "cell", *SECTIONS}
+    for key in data:
+        if key not in known:
+            errors.append(f"{path}: unknown key {key!r}")
+
+    kit = data.get("kit")
+    if kit is None:
+        errors.append(f"{path}: missing key 'kit'")
+    elif kit not in KITS:
+        errors.append(f"{path}: kit {kit!r} is not one that COPSE draws for ({', '.join(KITS)})")
+
+    sections = {}
+    for name, schema in SECTIONS.items():
+        table = data.get(name)
+        if not isinstance(table, dict):
+            errors.append(f"{path}: missing table [{name}]")
+            continue
+        sections[name] = _section(name, table, schema, errors)
+
+    band = sections.get("band", {})
+    if band.get("start") and band.get("stop") and band["start"] >= band["stop"]:
+        errors.append("band: start must lie below stop")
+
+    cells = []
+    seen = set()
+    entries = data.get("cell", [])
+    if not isinstance(entries, list):
+        errors.append(f"{path}: cell must be an array of tables ([[cell]])")
+        entries = []
+    for index, entry in enumerate(entries):
+        name = entry.get("name")
+        where = f"cell {name or index}"
+        if not isinstance(name, str) or not NAME.match(name):
+            errors.append(f"{where}: name must be lower case letters, digits and _")
+            continue
+        if name in seen:
+            errors.append(f"{where}: named twice")
+        seen.add(name)
+        kind = entry.get("kind")
+        if kind not in CELL_KINDS:
+            errors.append(f"{where}: kind {kind!r} is not one of {', '.join(CELL_KINDS)}")
+            continue
+        body = {key: value for key, value in entry.items() if key not in ("name", "kind")}
+        cells.append(Cell(name, kind, _section(where, body, CELL_KINDS[kind], errors)))
+
+    if errors:
+        raise SpecError("\n".join(errors))
+    return Spec(path, kit, sections, cells)
+
+
+def load(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
+    return parse(text, str(path))

@@ -1,0 +1,7 @@
+* {{ cell.name }}   rppd string, {{ cell.segments }} segments of {{ cell.width }} x {{ cell.length }} in series
+* written by copse build from {{ source }}
+.subckt {{ cell.name }} A B VSS
+{% for index in range(cell.segments) -%}
+XR{{ index + 1 }} {{ "A" if loop.first else "n%d" % index }} {{ "B" if loop.last else "n%d" % (index + 1) }} VSS rppd w={{ cell.width }} l={{ cell.length }} b=0
+{% endfor -%}
+.ends {{ cell.name }}
