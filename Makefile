@@ -1,28 +1,40 @@
 # ==============================================================================
-# Makefile   build, test and sign off the COPSE blocks
+# Makefile   set-up, build, tests and sign-off of COPSE
 # ==============================================================================
 
-PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
+VENV     ?= .venv
+PYTHON   := $(VENV)/bin/python
 SPEC     ?= specs/uwb_rx.toml
+PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all cells test signoff clean
+.PHONY: all venv cells test signoff clean
 
-all: cells signoff
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Virtual environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
 
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-cells:
+cells: venv
 	$(PYTHON) -m copse build --spec $(SPEC) --out build/cells
 
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells

@@ -8,8 +8,9 @@ from dataclasses import dataclass, field
 
 from copse import units
 
-KITS = ("ihp-sg13g2",)
-GRID = 5e-9
+KITS     = ("ihp-sg13g2",)
+GRID     = 5e-9
+MIM_AREA = 1.3e-12
 
 
 class SpecError(Exception):
@@ -154,12 +155,8 @@ def _section(where, table, schema, errors):
     return values
 
 
-def parse(text, path="<spec>"):
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not TOML ({error})") from None
-
+def check(data, path="<spec>"):
+    """Check a parsed spec table and return the Spec, or raise with every fault."""
     errors = []
     known = {"kit", "cell", *SECTIONS}
     for key in data:
@@ -191,6 +188,9 @@ def parse(text, path="<spec>"):
         errors.append(f"{path}: cell must be an array of tables ([[cell]])")
         entries = []
     for index, entry in enumerate(entries):
+        if not isinstance(entry, dict):
+            errors.append(f"{path}: cell entry {index} is not a table")
+            continue
         name = entry.get("name")
         where = f"cell {name or index}"
         if not isinstance(name, str) or not NAME.match(name):
@@ -204,11 +204,24 @@ def parse(text, path="<spec>"):
             errors.append(f"{where}: kind {kind!r} is not one of {', '.join(CELL_KINDS)}")
             continue
         body = {key: value for key, value in entry.items() if key not in ("name", "kind")}
-        cells.append(Cell(name, kind, _section(where, body, CELL_KINDS[kind], errors)))
+        values = _section(where, body, CELL_KINDS[kind], errors)
+        if kind == "cmim_array" and values.get("unit_width") and values.get("unit_length"):
+            area = values["unit_width"] * values["unit_length"]
+            if area < MIM_AREA * (1 - 1e-9):
+                errors.append(f"{where}: a unit of {area * 1e12:.5g} um2 is under the least MIM area of 1.3 um2")
+        cells.append(Cell(name, kind, values))
 
     if errors:
         raise SpecError("\n".join(errors))
     return Spec(path, kit, sections, cells)
+
+
+def parse(text, path="<spec>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+    return check(data, path)
 
 
 def load(path):

@@ -4,7 +4,8 @@
 
 import pya
 
-DBU = 0.001
+DBU  = 0.001
+GRID = 5             # nm, the kit's drawing grid
 
 # ------------------------------------------------------------------------------
 # SG13G2 layers (GDS layer, datatype)
@@ -51,6 +52,16 @@ def nm(value):
     return int(round(value * 1e9))
 
 
+def snap(value):
+    """Round a length in database units down to the drawing grid."""
+    return value // GRID * GRID
+
+
+def microns(value):
+    """Metres as a PCell parameter string, '0.5u' for 5e-7."""
+    return f"{nm(value) / 1000:.10g}u"
+
+
 def layer(layout, name):
     number, datatype = LAYERS[name]
     return layout.layer(number, datatype)
@@ -79,3 +90,61 @@ def pcell(layout, name, **parameters):
 
 def place(parent, child, x, y, rotation=0, mirror=False):
     parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, mirror, x, y)))
+
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+
+CONTACT        = 160     # Cnt.a
+CONTACT_SPACE  = 180     # Cnt.b
+PSD_OVER_ACTIV = 30      # pSD.c1
+
+
+def _contact_row(cell, start, stop, across, horizontal):
+    """Contacts centred on a run from start to stop, at across on the other axis."""
+    pitch = CONTACT + CONTACT_SPACE
+    count = (stop - start - CONTACT) // pitch + 1
+    if count < 1:
+        return
+    offset = start + snap((stop - start - (count - 1) * pitch - CONTACT) // 2)
+    for index in range(count):
+        low = offset + index * pitch
+        if horizontal:
+            box(cell, "Cont", low, across, low + CONTACT, across + CONTACT)
+        else:
+            box(cell, "Cont", across, low, across + CONTACT, low + CONTACT)
+
+
+def ptap_ring(cell, inner, width, implant=PSD_OVER_ACTIV):
+    """A ptap ring of Activ and Metal1 whose inner edge is the box inner; returns its outer box."""
+    left, bottom = inner.left - width, inner.bottom - width
+    right, top = inner.right + width, inner.top + width
+
+    # activ and metal
+    bars = [
+        (left, bottom, right, inner.bottom),
+        (left, inner.top, right, top),
+        (left, inner.bottom, inner.left, inner.top),
+        (inner.right, inner.bottom, right, inner.top),
+    ]
+    for bar in bars:
+        box(cell, "Activ", *bar)
+        box(cell, "Metal1", *bar)
+
+    # implant
+    region = pya.Region(pya.Box(left - implant, bottom - implant, right + implant, top + implant))
+    region -= pya.Region(pya.Box(inner.left + implant, inner.bottom + implant,
+                                 inner.right - implant, inner.top - implant))
+    cell.shapes(layer(cell.layout(), "pSD")).insert(region)
+
+    # contacts
+    # The side rows stop a contact space short of the top and bottom rows.
+    inset = (width - CONTACT) // 2
+    _contact_row(cell, left + inset, right - inset, bottom + inset, True)
+    _contact_row(cell, left + inset, right - inset, top - inset - CONTACT, True)
+    side_start = bottom + inset + CONTACT + CONTACT_SPACE
+    side_stop = top - inset - CONTACT - CONTACT_SPACE
+    _contact_row(cell, side_start, side_stop, left + inset, False)
+    _contact_row(cell, side_start, side_stop, right - inset - CONTACT, False)
+    return pya.Box(left, bottom, right, top)

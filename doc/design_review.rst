@@ -1,0 +1,134 @@
+=============
+Design review
+=============
+
+1 Findings on the plan
+======================
+
+The plan of the core block was reviewed before any design work, by working
+concrete cases at the worst corners with the kit's PSP models. Each finding below
+changed the plan. The last column names the test or run that covers the finding,
+or the open item under which that test is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At ss, 85 C, 1.08 V the follower's gate on the cascode drain leaves at most
+       0.32 V for the RL drop, so S21 stays under 10 dB whatever the sizes.
+     - blocker
+     - M3's gate is AC-coupled through a cap_cmim and biased from the mirror. The
+       V(d2) budget counts every VDS,sat and the swing at the ip3 level.
+     - Headroom tables of the topology study at ss_hot and the slow-cold crossing
+       (open item copse:study:topology).
+   * - 2
+     - The follower loses 4.8 to 6.4 dB and about 330 fF at the cascode drain caps
+       the core gain near 15.7 dB at 2.8 GHz, so S21 is near 9.3 dB.
+     - blocker
+     - S21 budget at the real currents with the 1 dB margin inside the sum and a
+       gain-bandwidth line at 2.8 GHz.
+     - S21 table of the topology study (open item copse:study:topology).
+   * - 3
+     - NF_mfb of 3.8 and 4.3 dB at 85 C become 4.36 and 4.90 dB once referred to
+       290 K.
+     - blocker
+     - Every spot value is referred to 290 K before weighting, the NF budget is per
+       contributor at ss_hot, and sizing keeps 0.4 dB of margin.
+     - The 6 dB pad hand check (6.70 dB at 85 C, 5.31 dB at -40 C) of the
+       measurement code, and row nf_mfb (open items lna:spec:nf_mfb and
+       copse:study:topology).
+   * - 4
+     - At -25 dBm per tone the follower's sink cuts off and the IM3 slope reads 3.5
+       to 3.6, and IIP3 has no budget.
+     - blocker
+     - Two levels (-40 and -35 dBm per tone) inside the 3:1 region, one tone pair a
+       run, the binding row ip3_slope, and an IIP3 line per stage.
+     - Rows iip3 and ip3_slope (open items lna:spec:iip3 and lna:spec:ip3_slope).
+   * - 5
+     - La from the fit has no S11 term. Above about 4.5 nH no shunt R and C at the
+       gate meets S11 of -10 dB over the band.
+     - blocker
+     - La is a variable of copse size, bounded by the S11 feasibility check. The
+       fit's La is only a starting point.
+     - Row s11 and the sizing runs (open items lna:spec:s11 and copse:size).
+   * - 6
+     - For W = 10 um the intrinsic cgs is 3.19 fF but overlaps and Miller bring the
+       gate load to about 16.7 fF, so a bound on cgs alone is four times too
+       optimistic.
+     - major
+     - extract reports Cin and fug, and the fit constrains Cb >= Cin + Cpad and
+       refuses a negative Cm. Section 2, case 1 limits where Cin enters.
+     - open items copse:extract, copse:bound and copse:fit.
+   * - 7
+     - Device probes in the op deck void every sign-off run, because signoff
+       renumbers the extracted devices.
+     - major
+     - The sign-off op deck prints the supply current and labelled node voltages
+       only. Saturation margins come from a schematic run.
+     - Row idd on the extracted netlist (open item lna:spec:idd).
+   * - 8
+     - A kept row lna:* lets a later DRC failure pass CI as OPEN.
+     - major
+     - lna:* is replaced by one row per failing item at the first run on a layout,
+       and each row is dropped in the run that meets it.
+     - signoff/pending holds no lna:* row. signoff's lock check in every CI run
+       holds the list to the locked one.
+   * - 9
+     - signoff extracts capacitance only by default, so a 5.5 ohm source strap
+       (about 1.1 dB of S21) would not be simulated.
+     - major
+     - parasitics = "rc" for the block and for the input array lna_m1.
+     - The pex check of lna_m1 in every CI run, and of the block once it is laid
+       out (open item lna:spec:s21).
+   * - 10
+     - About 94 minutes of CI on 2 cores for a 650-finger block with 10 nF DC
+       blocks.
+     - blocker
+     - Unit fingers of about 5 um, 100 pF DC blocks, a 10 ns two-tone record, p1db
+       at the typical corner only, and a whole signoff run timed on two cores.
+     - The timing of a whole signoff run held to two cores in the timing report.
+       The benches are timed again as they are added.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan found two cases in the analysis commands. Both hold
+for the plan as written. Neither command is built yet, so the rule is written into
+the description of the command and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The plan puts Cin in place of the paper's Cgs in eq. (11), (14), (18), (23)
+       and (27). With Cin near 5 Cgs the induced gate noise grows 25 times and the
+       single-tone NFmin - 1 five times, so NF_opt is no longer a lower bound.
+       Tests that use the same substituted capacitance on both sides still pass.
+     - major
+     - Intrinsic Cgs stays in every gate-noise, correlation and fT term. Cin enters
+       only as shunt loading in Bb and Cb.
+     - A test in which extra lossless shunt capacitance leaves the single-tone
+       minimum NF unchanged (open items copse:bound:intrinsic_cgs and
+       copse:fit:intrinsic_cgs).
+   * - 2
+     - With delta = 0 and a 5 ohm gate resistance (Cgs 100 fF, gm 50 mS,
+       gamma gd0 60 mS), Gopt and NFmin - 1 both rise with frequency within 20 %
+       from 1 to 20 GHz, so extract reports induced gate noise that the model
+       lacks and the stated delta and c are not applied.
+     - major
+     - Induced gate noise is decided on a copy of the model with its series
+       resistances set to zero.
+     - A test with delta = 0 and Rg = 5 ohm that must report absent (open item
+       copse:extract:gate_resistance).

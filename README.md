@@ -1,0 +1,78 @@
+# COPSE
+
+COPSE (Constrained Optimum Pulse-SNR Estimator) sizes a wideband CMOS LNA for an
+impulse UWB receiver and proves the sizing on laid-out IHP SG13G2 cells. Detection
+of a pulse is set by the SNR of its matched filter, so the noise figure that COPSE
+sizes against weights each frequency by the energy spectrum W(f) of the received
+pulse, a doublet with sigma = 0.1592 ns over 0.8 to 2.8 GHz:
+
+    NF_mfb = 10 log10( integral W(f) df / integral W(f)/F(f) df )
+
+The figure follows "Low-Noise Amplifier Design for Ultrawideband Radio", Section II-D.
+The first block is a 1.2 V cascoded common-source LNA with shunt resistive feedback,
+a shunt cap_cmim at the gate, a source-follower test output and mirror bias. Its
+series inductor is off-chip.
+
+## 1 Set-up and use
+
+Two commands do all the set-up on a fresh machine. Both create the virtual
+environment in `.venv` on first use and install the package with pip.
+
+| command | what it does |
+|---|---|
+| `make signoff` | the main job: builds every netlist and layout from source, then runs `signoff run signoff/lna.toml` |
+| `make test` | runs the tests |
+
+`.ci/run` does both, as CI does, and prints the open items at the end.
+
+The Python packages numpy, scipy, optuna, jinja2 and klayout are all installed
+from PyPI. The machine must provide the following tools.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: the kit's DRC and LVS, extraction, benches on the extracted netlists, faults |
+| KLayout | the tiler, with the kit's SG13_dev PCells |
+| ngspice, Magic, netgen | simulation, extraction and LVS, called by signoff |
+| IHP SG13G2 kit | under `$PDK_ROOT` (default `/opt/pdk`) |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`, the one list of what is not met
+yet. No release is cut while it holds a row.
+
+## 2 Commands
+
+The `copse` command reads files and writes files, so each step can be rerun alone.
+
+| command | state | what it does |
+|---|---|---|
+| `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister) and `build/cells/CELL.gds` (tiler) from `specs/uwb_rx.toml` |
+| `copse verify` | built | runs `signoff run signoff/lna.toml` unchanged |
+| `copse extract` | open | device tables per corner and the induced gate noise report |
+| `copse bound` | open | the optimum-network NF of eq. (24) |
+| `copse fit` | open | the series-L shunt-C network and its gap to the bound |
+| `copse size` | open | sizing of the whole block with ngspice in the loop |
+
+A command that is not built yet exits with status 2 and names its open item.
+
+## 3 Cells
+
+The block is tiled from central cells whose sizes are given in `specs/uwb_rx.toml`.
+The spec is checked before anything is written, so a garbled spec writes nothing.
+
+| cell | kind | ports | first size |
+|---|---|---|---|
+| lna_m1 | unit-finger sg13_lv_nmos array, one dummy finger a side, ptap ring | D G S VSS | 40 fingers of 5 um, L = 0.13 um |
+| lna_cm | cap_cmim unit array | TOP BOT | 2 x 2 units of 5 x 5 um |
+| lna_rf | rppd string with bar 0, ptap ring | A B VSS | 2 segments of 2 x 1.4 um |
+
+## 4 Repository
+
+| path | contents |
+|---|---|
+| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), own checks |
+| specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
+| signoff/ | lna.toml, the locked specification table and the open items |
+| tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
+| doc/ | design review, timing and study reports |
+
+Neither GDS nor extraction output is committed.
