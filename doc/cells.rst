@@ -66,6 +66,18 @@ device per segment. LVS merges the series string either way, but a single device
 of the summed length drops the inner contact ends and simulates about 8 % low.
 A ptap ring on VSS ties the substrate under the string.
 
+2.4 Ports
+---------
+
+Each port is marked in the top cell by a pin shape on its metal and a text at the
+pin's centre. signoff judges labels and pins in its LVS. One label fault passes
+it. With the VSS text of lna_rf moved 16.7 um off its ring, drc, lvs and pex of
+the cell still pass, because netgen compares the rppd with two terminals and the
+VSS port then holds no device terminal. The case is kept in
+tests/cases/rf_vss_label_off_metal.patch and stands as a tool row in
+signoff/pending. The same 20 um move fails LVS for the texts G and VSS of lna_m1,
+BOT of lna_cm and A of lna_rf, which were the other cases tried.
+
 3 Figures
 =========
 

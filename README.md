@@ -69,7 +69,7 @@ The spec is checked before anything is written, so a garbled spec writes nothing
 
 | path | contents |
 |---|---|
-| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), own checks |
+| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout) |
 | specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
 | signoff/ | lna.toml, the locked specification table and the open items |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
