@@ -9,14 +9,13 @@ import shutil
 import subprocess
 import sys
 
-from copse import netlist, spec as specs
+from copse import extract, netlist, spec as specs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = "{pdk_root}/ihp-sg13g2/libs.tech/klayout"
 
 # What is still to come, with the open item that tracks it in signoff/pending
 NOT_BUILT = {
-    "extract": "copse:extract",
     "bound":   "copse:bound",
     "fit":     "copse:fit",
     "size":    "copse:size",
@@ -108,6 +107,10 @@ def main(argv=None):
     command.add_argument("--config", default="signoff/lna.toml")
     command.set_defaults(run=verify)
 
+    command = commands.add_parser("extract", help="device tables per corner and the gate noise decision")
+    extract.add_arguments(command)
+    command.set_defaults(run=extract.main)
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
         command.set_defaults(run=not_built)
@@ -117,7 +120,7 @@ def main(argv=None):
         parser.error(f"unrecognised arguments: {' '.join(extra)}")
     try:
         return arguments.run(arguments)
-    except specs.SpecError as error:
+    except (specs.SpecError, extract.ExtractError) as error:
         print(f"copse {arguments.command}: {error}", file=sys.stderr)
         return 1
 

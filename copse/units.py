@@ -44,3 +44,18 @@ def spice(value, unit=""):
             text = f"{value / scale:.6g}"
             return f"{text}{suffix}{unit}"
     return f"{value:.6g}{unit}"
+
+
+def parse_with_unit(value):
+    """Like parse, but a bare number such as '0.13' is refused as ambiguous.
+
+    '0.13u', '130n' and '1.3e-7' are the same length.
+    """
+    if not isinstance(value, str):
+        raise ValueError(f"{value!r} is not a number with a unit")
+    match = NUMBER.match(value)
+    if match is None:
+        raise ValueError(f"{value!r} is not a number with a SPICE suffix (f p n u m k meg g t)")
+    if not match.group(2) and "e" not in match.group(1).lower():
+        raise ValueError(f"{value!r} has no unit; write 0.13u, 130n or 1.3e-7")
+    return parse(value)
