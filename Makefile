@@ -8,7 +8,7 @@ SPEC     ?= specs/uwb_rx.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all venv cells test signoff clean
+.PHONY: all venv cells extract test signoff clean
 
 all: signoff
 
@@ -29,6 +29,13 @@ venv: $(VENV)/installed
 
 cells: venv
 	$(PYTHON) -m copse build --spec $(SPEC) --out build/cells
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+extract: venv
+	$(PYTHON) -m copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2
 
 # ------------------------------------------------------------------------------
 # Checks

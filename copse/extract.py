@@ -53,6 +53,7 @@ CIN_TOLERANCE   = 0.10
 GAMMA_TOLERANCE = 0.05
 DELTA_TOLERANCE = 0.10
 GM_TOLERANCE    = 0.02
+FT_TOLERANCE    = 0.05
 
 COLUMNS = ("vgs", "id", "gm", "gds", "gd0", "cgs", "cgsol", "cgdol", "cgb", "cin", "ft",
            "sid", "sig_1k", "gamma_model", "delta_model", "c_model", "rho", "gamma", "delta", "c")
@@ -394,7 +395,7 @@ def checks(setup, corner, folder):
     pair = _vectors(device, "x2", PAIR)
     cascode = _vectors(device, "x3", CASCODE)
     op = _read(folder, "op.txt", single + pair + cascode)
-    ac = _read(folder, "ac.txt", ["cin_ac"])
+    ac = _read(folder, "ac.txt", ["cin_ac", "ft_ac"])
     drain = _read(folder, "drain.txt", ["drain_psd"])
     gate = _read(folder, "gate.txt", ["gate_psd"])
     step = _read(folder, "step.txt", ["v-sweep", "drain_current"] + _vectors(device, "x1", ("gm",)))
@@ -404,21 +405,35 @@ def checks(setup, corner, folder):
     cin = _cin(paired["cgs"], paired["cgsol"], paired["cgb"], paired["cgdol"], paired["gm"],
                op[cascode[0]][0] + op[cascode[1]][0])
 
-    current = step["drain_current"]
-    voltage = np.abs(step["v-sweep"])
-    if current.size != 3:
-        raise ExtractError(f"{folder / 'step.txt'}: three points expected, {current.size} found")
-    order = np.argsort(voltage)
-    slope = (current[order][2] - current[order][0]) / (voltage[order][2] - voltage[order][0])
-    gm = step[_vectors(device, "x1", ("gm",))[0]][order][1]
+    gm, gm_slope = _slope(folder / "step.txt", step, _vectors(device, "x1", ("gm",))[0])
+    output = _read(folder, "output.txt", ["v-sweep", "drain_current"] + _vectors(device, "x1", ("gds",)))
+    gds, gds_slope = _slope(folder / "output.txt", output, _vectors(device, "x1", ("gds",))[0])
+    zero = _read(folder, "zero.txt", ["v-sweep", "drain_current"] + _vectors(device, "x1", ("gds",)))
+    gd0, gd0_slope = _slope(folder / "zero.txt", zero, _vectors(device, "x1", ("gds",))[0], signed=True)
+    ft = value["gm"] / (2 * np.pi * (value["cgg"] + value["cgsol"] + value["cgdol"]))
 
     return [
         compare("Cin, op against .ac", corner.name, cin, ac["cin_ac"][0], CIN_TOLERANCE),
+        compare("fT, op against .ac current gain", corner.name, ft, ac["ft_ac"][0], FT_TOLERANCE),
         compare("S_id, op against .noise", corner.name, value["sid"], drain["drain_psd"][0], GAMMA_TOLERANCE),
         compare("S_ig at 2 GHz, op against .noise", corner.name, value["sig"] * (2e9 / 1e3) ** 2,
                 gate["gate_psd"][0], DELTA_TOLERANCE),
-        compare("gm, op against dID/dVGS", corner.name, gm, slope, GM_TOLERANCE),
+        compare("gm, op against dID/dVGS", corner.name, gm, gm_slope, GM_TOLERANCE),
+        compare("gds, op against dID/dVDS", corner.name, gds, gds_slope, GM_TOLERANCE),
+        compare("gd0, op against dID/dVDS at 0", corner.name, gd0, gd0_slope, GM_TOLERANCE),
     ]
+
+
+def _slope(path, data, name, signed=False):
+    """The operating-point value at the middle of a three-point sweep and the
+    central difference of the drain current over it."""
+    current = data["drain_current"]
+    voltage = data["v-sweep"] if signed else np.abs(data["v-sweep"])
+    if current.size != 3:
+        raise ExtractError(f"{path}: three points expected, {current.size} found")
+    order = np.argsort(voltage)
+    slope = (current[order][2] - current[order][0]) / (voltage[order][2] - voltage[order][0])
+    return data[name][order][1], slope
 
 
 def _cin(cgs, cgsol, cgb, cgdol, gm1, gm2):

@@ -5,9 +5,9 @@ Analysis commands
 1 Rules of the analysis
 =======================
 
-The commands extract, bound and fit are not built yet. Their open items stand in
-signoff/pending. The rules below hold for them from the start, because each one
-closes a case that the plan as first written would have passed wrongly.
+copse extract is built, and bound and fit are not yet, with their open items in
+signoff/pending. The rules below hold for all three, because each one closes a
+case that the plan as first written would have passed wrongly.
 
 1.1 Which capacitance enters where
 ----------------------------------
@@ -25,6 +25,9 @@ and the fit to that.
 ----------------------------------
 
 A series gate resistance alone also makes Gopt and NFmin - 1 rise in proportion to
-frequency. extract therefore decides whether the model shows induced gate noise on
-a copy of the model with its series resistances set to zero. A test with delta = 0
-and Rg = 5 ohm (Cgs 100 fF, gm 50 mS, gamma gd0 60 mS) must report it absent.
+frequency, and the two-port parameters alone cannot tell it from induced gate
+noise. extract therefore decides on a copy of the model with its series
+resistances set to zero, and the decision also takes Rd and cgs of the operating
+point and the copy's series resistance. A case with delta = 0 and Rg = 5 ohm
+(Cgs 100 fF, gm 50 mS, gamma gd0 60 mS) reports it absent. The decision rule and
+its result for sg13_lv_nmos are given in the induced gate noise study.

@@ -64,7 +64,10 @@ or the open item under which that test is still to come.
      - major
      - extract reports Cin and fug, and the fit constrains Cb >= Cin + Cpad and
        refuses a negative Cm. Section 2, case 1 limits where Cin enters.
-     - open items copse:extract, copse:bound and copse:fit.
+     - Cin against the input admittance of the cascode pair from .ac at every
+       corner, a second route of copse extract (Device extraction, Section 4;
+       test_quick_run_passes_its_second_routes in CI). The bound and the fit
+       stand as open items copse:bound and copse:fit.
    * - 7
      - Device probes in the op deck void every sign-off run, because signoff
        renumbers the extracted devices.
@@ -99,8 +102,8 @@ or the open item under which that test is still to come.
 ===========================
 
 A second reading of the plan found two cases in the analysis commands. Both hold
-for the plan as written. Neither command is built yet, so the rule is written into
-the description of the command and the case stands in signoff/pending.
+for the plan as written. The second is closed by copse extract. The first waits
+for copse bound and copse fit and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +122,10 @@ the description of the command and the case stands in signoff/pending.
      - major
      - Intrinsic Cgs stays in every gate-noise, correlation and fT term. Cin enters
        only as shunt loading in Bb and Cb.
-     - A test in which extra lossless shunt capacitance leaves the single-tone
-       minimum NF unchanged (open items copse:bound:intrinsic_cgs and
-       copse:fit:intrinsic_cgs).
+     - The extraction tables carry intrinsic cgs apart from Cin
+       (test_quick_run_writes_a_full_table). The test in which extra lossless
+       shunt capacitance leaves the single-tone minimum NF unchanged is still
+       open (copse:bound:intrinsic_cgs and copse:fit:intrinsic_cgs).
    * - 2
      - With delta = 0 and a 5 ohm gate resistance (Cgs 100 fF, gm 50 mS,
        gamma gd0 60 mS), Gopt and NFmin - 1 both rise with frequency within 20 %
@@ -129,6 +133,10 @@ the description of the command and the case stands in signoff/pending.
        lacks and the stated delta and c are not applied.
      - major
      - Induced gate noise is decided on a copy of the model with its series
-       resistances set to zero.
-     - A test with delta = 0 and Rg = 5 ohm that must report absent (open item
-       copse:extract:gate_resistance).
+       resistances set to zero. The four two-port parameters alone cannot tell
+       a gate resistance from induced gate noise, so the decision is also given
+       Rd and cgs of the operating point and the copy's series resistance.
+     - test_resistive_gate_reports_absent and
+       test_long_channel_set_reports_present, each with frequencies rising and
+       falling; test_long_channel_device_has_a_resistive_twin; the decision on
+       the copy at every corner (Induced gate noise study, Section 4).

@@ -255,7 +255,7 @@ def test_quick_run_passes_its_second_routes(quick):
     status, out = quick
     report = (out / "sg13_lv_nmos_report.txt").read_text()
     assert status == 0, report
-    assert report.count("pass  tt") == 4
+    assert report.count("pass  tt") == 7
     assert "FAIL" not in report
 
 

@@ -193,3 +193,18 @@ def test_gamma_and_delta_from_psds():
     sig_1k = 4 * K * temperature * (4 / 3) * (2 * np.pi * 1e3 * cgs) ** 2 / (5 * gd0)
     assert gatenoise.gamma(sid, gd0, temperature) == pytest.approx(2 / 3)
     assert gatenoise.delta(sig_1k, gd0, cgs, temperature) == pytest.approx(4 / 3)
+
+
+def test_long_channel_device_has_a_resistive_twin():
+    # The four parameters alone cannot decide: a device with Rg and no induced
+    # gate noise, sized from Yopt and Rn, gives the same parameters within 2 %.
+    fmin, rn, gopt, bopt = device(FREQUENCY, **INDUCED)
+    admittance = gopt ** 2 + bopt ** 2
+    rg = (rn * gopt ** 2 / admittance)[0]
+    rd = (rn * bopt ** 2 / admittance)[0]
+    cgs = (admittance / (2 * np.pi * FREQUENCY * abs(bopt)))[0]
+    gm = 50e-3
+    twin = device(FREQUENCY, cgs=cgs, gm=gm, gd0=rd * gm ** 2 * 1.5, gamma=2 / 3, delta=0.0, c=0j, rg=rg)
+    for original, copy in zip((fmin, rn, gopt, bopt), twin):
+        assert np.allclose(copy, original, rtol=0.02)
+    assert rg == pytest.approx(2.96, abs=0.01)

@@ -34,7 +34,8 @@ wrdata op.txt {% for name in single %}@n.x1.n{{ device }}[{{ name }}] {% endfor 
 
 ac lin 1 {{ ac_frequency }} {{ ac_frequency }}
 let cin_ac = imag(-i(vgc)) / (2 * pi * {{ ac_frequency }})
-wrdata ac.txt cin_ac
+let ft_ac = abs(i(vd) / i(vg)) * {{ ac_frequency }}
+wrdata ac.txt cin_ac ft_ac
 
 noise v(nd) vg lin 1 {{ noise_frequency }} {{ noise_frequency }}
 let drain_psd = onoise_spectrum * onoise_spectrum
@@ -44,9 +45,17 @@ noise v(ng) vg lin 1 {{ noise_frequency }} {{ noise_frequency }}
 let gate_psd = onoise_spectrum * onoise_spectrum
 wrdata gate.txt gate_psd
 
-save all @n.x1.n{{ device }}[gm]
+save all @n.x1.n{{ device }}[gm] @n.x1.n{{ device }}[gds]
 dc vg {{ pol * (vgs - difference) }} {{ pol * (vgs + difference) }} {{ pol * difference }}
 let drain_current = abs(i(vd))
 wrdata step.txt drain_current @n.x1.n{{ device }}[gm]
+
+dc vd {{ pol * (vds - difference) }} {{ pol * (vds + difference) }} {{ pol * difference }}
+let drain_current = abs(i(vd))
+wrdata output.txt drain_current @n.x1.n{{ device }}[gds]
+
+dc vd {{ -difference }} {{ difference }} {{ difference }}
+let drain_current = -i(vd)
+wrdata zero.txt drain_current @n.x1.n{{ device }}[gds]
 .endc
 .end

@@ -47,12 +47,19 @@ The `copse` command reads files and writes files, so each step can be rerun alon
 |---|---|---|
 | `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister) and `build/cells/CELL.gds` (tiler) from `specs/uwb_rx.toml` |
 | `copse verify` | built | runs `signoff run signoff/lna.toml` unchanged |
-| `copse extract` | open | device tables per corner and the induced gate noise report |
+| `copse extract` | built | device tables per corner in `build/extract/`, the model fit, four second-route checks and the induced gate noise decision |
 | `copse bound` | open | the optimum-network NF of eq. (24) |
 | `copse fit` | open | the series-L shunt-C network and its gap to the bound |
 | `copse size` | open | sizing of the whole block with ngspice in the loop |
 
 A command that is not built yet exits with status 2 and names its open item.
+
+`make extract` runs `copse extract --device sg13_lv_nmos --L 0.13u --corners
+cornerMOSlv` at every corner of the specification table. It needs ngspice and
+PDK_ROOT, takes about a second, and exits with status 1 when a second-route check
+misses its limit. Its results are discussed in doc/extract.rst and
+doc/induced_gate_noise.rst. CI runs only its quick form (`--quick`, one corner)
+through the tests.
 
 ## 3 Cells
 
@@ -69,7 +76,7 @@ The spec is checked before anything is written, so a garbled spec writes nothing
 
 | path | contents |
 |---|---|
-| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout) |
+| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction and the gate noise decision |
 | specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
 | signoff/ | lna.toml, the locked specification table and the open items |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
