@@ -21,18 +21,19 @@ cascode gate holds the input device at the same VDS, so
 
 with gm2 the sum of gm and gmb of the cascode, whose bulk sits on the
 substrate. The noise coefficients follow from the operating point as
-gamma = S_id / (4 k T gd0) and delta = 5 gd0 S_ig / (4 k T (w cgs)^2), and |c| is
+gamma = S_id / (4 k T gd0) and delta = 5 gd0 S_ig / (4 k T (w cgs)^2), and abs(c) is
 the PSP value cigid. Their use in the bound is set by the induced gate noise
 study.
 
 Every figure below comes from one run of
-``copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 4``
-at commit 6805158. The whole run took 1.1 s on this machine.
+``copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2``
+(``make extract``) at commit 43e10e5. The whole run, fifteen ngspice runs two at a time, took
+1.7 s on this machine.
 
 2 Tables at three bias points
 =============================
 
-The table below gives the extracted values at |VGS| = 0.5, 0.6 and 0.7 V, per um
+The table below gives the extracted values at VGS = 0.5, 0.6 and 0.7 V, per um
 of width. fT is gm over 2 pi times the whole gate capacitance, cgg + cgsol +
 cgdol. gamma, delta and abs(c) at the same points are listed in the induced gate
 noise study.
@@ -249,7 +250,7 @@ noise study.
      - 49.3
      - 0.213
 
-The intrinsic cgs is 16 to 18 % of Cin at |VGS| = 0.6 V. The overlap parts and
+The intrinsic cgs is 16 to 18 % of Cin at VGS = 0.6 V. The overlap parts and
 the Miller term carry the rest, which is why the bound keeps cgs in its noise
 terms and Cin only as gate loading.
 
@@ -319,7 +320,7 @@ The fitted parameters and residuals are listed below.
 
 The model holds in strong inversion only. Below its fitting range it
 underestimates the current, as the next table shows, so a bias of the block
-near |VGS| = 0.5 V lies outside the model and rho there is an extrapolation.
+near VGS = 0.5 V lies outside the model and rho there is an extrapolation.
 The bound reads the extracted values themselves and uses rho only to
 interpolate between rows.
 
@@ -358,54 +359,77 @@ separated. gm is therefore fitted with the current.
 4 Second routes
 ===============
 
-Each corner's run holds four checks at |VGS| = 0.6 V, each against a second
-simulation. Cin of the operating point is compared with Im(Yin) / w of the
-cascode pair from .ac at 1 GHz. S_id of the operating point is compared with the
-drain current noise of a .noise run at 2 GHz with the gate AC-grounded, and S_ig,
-scaled from 1 kHz as f^2, with the gate current noise of the same run. gm is
-compared with the slope of ID over VGS +/- 1 mV. The noise routes use the copy
-of the card whose series resistances are zero, because the 10 ohm gate
-resistance of the card adds its own noise to both terminals.
+Each corner's run holds seven checks at VGS = 0.6 V, each against a second
+simulation:
 
-The results are listed below, each as the operating-point value against the
-second route.
+- Cin of the operating point, against Im(Yin) / w of the cascode pair from .ac
+  at 1 GHz
+- fT, against abs(i_d / i_g) times 1 GHz for the lone device in the same .ac run
+- S_id, against the drain current noise of a .noise run at 2 GHz with the gate
+  AC-grounded
+- S_ig scaled from 1 kHz as f^2, against the gate current noise of the same run
+- gm, gds and gd0, against central differences of ID over 2 mV of VGS, of VDS,
+  and of VDS around 0
+
+The noise routes use the copy of the card whose series resistances are zero,
+because the 10 ohm gate resistance of the card adds its own noise at both
+terminals. The results are listed below as the operating-point value against
+the second route.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - Cin (fF)
+     - fT (%)
      - S_id (%)
      - S_ig (%)
      - gm (%)
+     - gds (%)
+     - gd0 (%)
    * - tt
      - 20.29 against 19.68, +3.1 %
+     - -0.01
      - -0.84
      - -0.04
      - +0.16
+     - -0.02
+     - 0.00
    * - ss_hot
      - 19.40 against 18.72, +3.7 %
+     - -0.02
      - -0.70
      - -0.01
      - +0.17
+     - -0.02
+     - 0.00
    * - ff_cold
      - 21.42 against 20.90, +2.5 %
+     - -0.01
      - -0.96
      - -0.14
      - +0.15
+     - -0.02
+     - 0.00
    * - sf
      - 19.83 against 19.22, +3.2 %
+     - -0.02
      - -0.72
      - -0.02
      - +0.18
+     - -0.01
+     - 0.00
    * - fs
      - 20.83 against 20.21, +3.0 %
+     - -0.01
      - -0.98
      - -0.08
      - +0.14
+     - -0.02
+     - 0.00
 
-The limits are 10 % for Cin, 5 % for S_id (and so gamma), 10 % for S_ig (and so
-delta) and 2 % for gm. Every check passed. With gm2 taken as the cascode's gm
-alone, Cin read 5.3 to 6.6 % over the .ac value in an earlier run of the same
-decks. The remaining 3 % was not traced further. The formula leaves out the
-output conductances and the intrinsic cgd.
+The limits are 10 % for Cin, 5 % for fT and S_id (and so gamma), 10 % for S_ig
+(and so delta) and 2 % for gm, gds and gd0. Every check passed. With gm2 taken as
+the cascode's gm alone, Cin read 5.3 to 6.6 % over the .ac value in an earlier
+run of the same decks. The remaining 3 % was not traced further. The formula
+leaves out the output conductances and the intrinsic cgd.

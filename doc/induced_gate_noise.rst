@@ -7,19 +7,19 @@ Induced gate noise study
 
 PSP 103.6 in ngspice-45, with swign = 1 in the SG13G2 card, models induced gate
 noise and its correlation with the drain noise. sg13_lv_nmos at L = 0.13 um shows
-it at all five corners and at every bias tried (|VGS| = 0.5, 0.6 and 0.7 V).
+it at all five corners and at every bias tried (VGS = 0.5, 0.6 and 0.7 V).
 delta lies between 0.57 and 1.19 and abs(c) between 0.39 and 0.51 (Section 4).
 delta stays under the long-channel value of "Low-Noise Amplifier Design for
 Ultrawideband Radio", Section II-B (4/3), while abs(c) lies at or above its
 0.394. Both lie far under the measured values of its Section IV-A (delta 4.0,
-c = j0.98). ``copse extract`` therefore
-writes the model's own gamma, delta and abs(c) into the tables, and the stated
-sets stay selectable with ``--noise-set long-channel`` or ``--noise-set measured``
-(``--whole-set`` takes gamma from the set too).
+c = j0.98). ``copse extract`` therefore writes the model's own gamma, delta and
+abs(c) into the tables, and the stated sets stay selectable with ``--noise-set
+long-channel`` or ``--noise-set measured`` (``--whole-set`` takes gamma from the
+set too).
 
 Every figure comes from
-``copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 4``
-at commit 6805158, and from the report it wrote
+``copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2``
+(``make extract``) at commit 43e10e5, and from the report it wrote
 (build/extract/sg13_lv_nmos_report.txt) and its two-port tables
 (build/extract/sg13_lv_nmos_CORNER_twoport.csv).
 
@@ -36,7 +36,7 @@ and the run stops if it does not. rsw1 stays, because PSP folds it into the
 drift current, where it has neither a node nor a noise source of its own. The
 card as the kit ships it has rg = 10.0 ohm for 2 x 5 um at every corner.
 
-A device of 2 x 5 um at |VDS| of half the supply is biased through bias tees and
+A device of 2 x 5 um at VDS of half the supply is biased through bias tees and
 run with .sp and donoise = 1 from 1 to 20 GHz in steps of 1 GHz. NFmin and Rn,
 which ngspice refers to the circuit temperature, are referred to 290 K with
 F290 = 1 + (F_T - 1) T / 290 K and Rn290 = Rn T / 290 K, and Yopt follows from
@@ -72,7 +72,8 @@ that was simulated, and it takes the known resistance off. In ``copse extract``
 that resistance is zero, read from the copy's operating point.
 
 The decision is tested on devices written in closed form, with Cgs = 100 fF,
-gm = 50 mS and gamma gd0 = 60 mS, each fed with frequencies rising and falling:
+gm = 50 mS and gamma gd0 = 60 mS, in the cases below. The first and the third
+are fed with frequencies both rising and falling.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +98,7 @@ gm = 50 mS and gamma gd0 = 60 mS, each fed with frequencies rising and falling:
 ==================================
 
 The table below compares the kit card with the zero-resistance copy at tt and
-|VGS| = 0.6 V, both referred to 290 K.
+VGS = 0.6 V, both referred to 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +149,7 @@ band.
 4 Coefficients per corner and bias
 ==================================
 
-The coefficients below are read from the PSP operating point at |VDS| of half
+The coefficients below are read from the PSP operating point at VDS of half
 the supply. The last two columns compare eta from the two-port run of the copy
 (its range over 1 to 20 GHz) with eta computed from the coefficients of the
 same row, two independent routes to the same quantity.
