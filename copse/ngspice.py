@@ -9,9 +9,8 @@ import subprocess
 
 import numpy as np
 
-KIT     = "ihp-sg13g2"
-MODELS  = "libs.tech/ngspice/models"
-OSDI    = "libs.tech/ngspice/osdi"
+MODELS    = "libs.tech/ngspice/models"
+OSDI      = "libs.tech/ngspice/osdi"
 LIBRARIES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # ngspice exits 0 after most failures, so its output is read for these
