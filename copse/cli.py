@@ -9,14 +9,13 @@ import shutil
 import subprocess
 import sys
 
-from copse import extract, netlist, spec as specs
+from copse import bound, extract, netlist, spec as specs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = "{pdk_root}/ihp-sg13g2/libs.tech/klayout"
 
 # What is still to come, with the open item that tracks it in signoff/pending
 NOT_BUILT = {
-    "bound":   "copse:bound",
     "fit":     "copse:fit",
     "size":    "copse:size",
 }
@@ -111,6 +110,10 @@ def main(argv=None):
     extract.add_arguments(command)
     command.set_defaults(run=extract.main)
 
+    command = commands.add_parser("bound", help="the optimum-network noise figure of eq. (24)")
+    bound.add_arguments(command)
+    command.set_defaults(run=bound.main)
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
         command.set_defaults(run=not_built)
@@ -120,7 +123,7 @@ def main(argv=None):
         parser.error(f"unrecognised arguments: {' '.join(extra)}")
     try:
         return arguments.run(arguments)
-    except (specs.SpecError, extract.ExtractError) as error:
+    except (specs.SpecError, extract.ExtractError, bound.BoundError) as error:
         print(f"copse {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -589,11 +589,54 @@ def _write(path, lines):
 
 
 def write_table(path, header, table):
-    lines = [f"# {line}" for line in header]
+    lines = [f"# {key} = {value}" for key, value in header.items()]
     lines.append(",".join(COLUMNS))
     for row in zip(*(table[name] for name in COLUMNS)):
         lines.append(",".join(f"{value:.6e}" for value in row))
     _write(path, lines)
+
+
+HEADER = ("device", "corner", "temp_c", "vdd", "length", "finger_width", "fingers", "vsat")
+
+
+def read_table(path):
+    """Read a table of write_table: its header as a dict and its columns as arrays."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ExtractError(f"{path}: cannot read the table ({error.strerror})") from None
+    header, names, rows = {}, None, []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            key, equals, value = line[1:].partition("=")
+            if not equals:
+                raise ExtractError(f"{path}:{number}: a header line is not 'key = value'")
+            header[key.strip()] = value.strip()
+        elif names is None:
+            names = line.strip().split(",")
+            missing = [name for name in COLUMNS if name not in names]
+            if missing:
+                raise ExtractError(f"{path}:{number}: the table lacks the columns {', '.join(missing)}")
+        else:
+            words = line.split(",")
+            if len(words) != len(names):
+                raise ExtractError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise ExtractError(f"{path}:{number}: not a row of numbers") from None
+    missing = [key for key in HEADER if key not in header]
+    if missing:
+        raise ExtractError(f"{path}: the header lacks {', '.join(missing)}")
+    if len(rows) < 2:
+        raise ExtractError(f"{path}: the table holds fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ExtractError(f"{path}: the table holds a value that is not finite")
+    return header, {name: data[:, names.index(name)] for name in COLUMNS}
 
 
 def write_twoports(path, twoports):
@@ -661,19 +704,28 @@ def main(arguments):
     device = chosen.device.name
     for result in results:
         corner = result.corner
-        header = [
-            f"{device} L = {units.spice(chosen.length)}m, {chosen.fingers} x {units.spice(chosen.finger_width)}m, "
-            f"corner {corner.name} ({chosen.library.name} mos_{corner.process}, {corner.temp:g} C, "
-            f"VDD {corner.vdd:g} V), |VDS| {chosen.vds_at(corner):g} V",
-            "written by copse extract; currents, conductances, capacitances and PSDs per um of width, "
-            "SI units otherwise; vgs is |VGS|",
-            f"cin: cascode pair with {chosen.cascode_fingers} cascode finger(s) to {chosen.fingers}",
-            f"fit of Section II-A: Vth {result.fit.vth:.4f} V, L esat {result.fit.saturation_voltage:.4f} V, "
-            f"vsat {result.fit.k / result.oxide:.4g} m/s, residual of ID rms {100 * result.fit.residual_rms:.2f} %, "
-            f"of gm rms {100 * result.fit.gm_rms:.2f} %",
-            f"induced gate noise {'present' if result.present else 'absent'}; gamma, delta, c: {result.noise}",
-            "c is the magnitude of the correlation coefficient, c = j|c|",
-        ]
+        header = {
+            "command":            command_line(arguments),
+            "device":             device,
+            "written_by":         "copse extract; currents, conductances, capacitances and PSDs per um "
+                                  "of width, SI units otherwise; c = j|c|",
+            "corner":             corner.name,
+            "library":            f"{chosen.library.name} mos_{corner.process}",
+            "temp_c":             f"{corner.temp:g}",
+            "vdd":                f"{corner.vdd:g}",
+            "vds":                f"{chosen.vds_at(corner):g}",
+            "length":             f"{chosen.length:.6g}",
+            "finger_width":       f"{chosen.finger_width:.6g}",
+            "fingers":            f"{chosen.fingers}",
+            "cascode_fingers":    f"{chosen.cascode_fingers}",
+            "vth":                f"{result.fit.vth:.6g}",
+            "saturation_voltage": f"{result.fit.saturation_voltage:.6g}",
+            "vsat":               f"{result.fit.k / result.oxide:.6g}",
+            "fit_rms_id":         f"{result.fit.residual_rms:.4g}",
+            "fit_rms_gm":         f"{result.fit.gm_rms:.4g}",
+            "gate_noise":         "present" if result.present else "absent",
+            "noise_set":          result.noise,
+        }
         write_table(chosen.out / f"{device}_{corner.name}.csv", header, result.table)
         write_twoports(chosen.out / f"{device}_{corner.name}_twoport.csv", result.twoports)
     _write(chosen.out / f"{device}_report.txt", lines)
@@ -688,6 +740,20 @@ def main(arguments):
 
 def _spread(count, shown=5):
     return sorted(set(np.linspace(0, count - 1, min(count, shown)).round().astype(int)))
+
+
+def command_line(arguments):
+    """The command that wrote a table, with every option that was set."""
+    words = ["copse extract"]
+    for option, value in (("--device", arguments.device), ("--L", arguments.L), ("--corners", arguments.corners),
+                          ("--limits", arguments.limits), ("--finger-width", arguments.finger_width),
+                          ("--fingers", arguments.fingers), ("--cascode-ratio", arguments.cascode_ratio),
+                          ("--vds", arguments.vds), ("--bias", arguments.bias), ("--noise-set", arguments.noise_set)):
+        if value is not None:
+            words.append(f"{option} {value}")
+    words += [f"--corner {name}" for name in arguments.corner]
+    words += [flag for flag, on in (("--whole-set", arguments.whole_set), ("--quick", arguments.quick)) if on]
+    return " ".join(words)
 
 
 def report(setup, results):

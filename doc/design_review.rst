@@ -102,8 +102,8 @@ or the open item under which that test is still to come.
 ===========================
 
 A second reading of the plan found two cases in the analysis commands. Both hold
-for the plan as written. The second is closed by copse extract. The first waits
-for copse bound and copse fit and stands in signoff/pending.
+for the plan as written. The second is closed by copse extract. The first is
+closed for copse bound, and waits for copse fit in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +123,10 @@ for copse bound and copse fit and stands in signoff/pending.
      - Intrinsic Cgs stays in every gate-noise, correlation and fT term. Cin enters
        only as shunt loading in Bb and Cb.
      - The extraction tables carry intrinsic cgs apart from Cin
-       (test_quick_run_writes_a_full_table). The test in which extra lossless
-       shunt capacitance leaves the single-tone minimum NF unchanged is still
-       open (copse:bound:intrinsic_cgs and copse:fit:intrinsic_cgs).
+       (test_quick_run_writes_a_full_table).
+       test_shunt_capacitance_leaves_the_single_tone_unchanged and
+       test_cin_in_the_noise_terms_would_be_caught hold copse bound to it. The
+       fit's test is still open (copse:fit:intrinsic_cgs).
    * - 2
      - With delta = 0 and a 5 ohm gate resistance (Cgs 100 fF, gm 50 mS,
        gamma gd0 60 mS), Gopt and NFmin - 1 both rise with frequency within 20 %

@@ -234,7 +234,7 @@ def test_model_set_without_gate_noise_fails():
 
 def test_table_missing_a_column_writes_nothing(tmp_path):
     with pytest.raises(KeyError):
-        extract.write_table(tmp_path / "device_tt.csv", ["header"], _table())
+        extract.write_table(tmp_path / "device_tt.csv", {"corner": "tt"}, _table())
     assert list(tmp_path.iterdir()) == []
 
 
@@ -277,3 +277,23 @@ def test_quick_run_decides_on_gate_noise(quick):
     report = (out / "sg13_lv_nmos_report.txt").read_text()
     assert "induced gate noise present" in report
     assert f"threshold {gatenoise.PRESENT}" in report
+
+
+def test_psp_correlation_has_the_classical_sign(quick):
+    # Bopt of the zero-resistance copy at 1 GHz against -w Cgg +/- w cgs alpha |c| sqrt(delta / 5 gamma):
+    # the minus inside is the classical sign that copse bound takes
+    _, out = quick
+    header, table = extract.read_table(out / "sg13_lv_nmos_tt.csv")
+    row = int(np.argmin(np.abs(table["vgs"] - 0.6)))
+    width = float(header["finger_width"]) * int(header["fingers"]) * 1e6
+    cgs = table["cgs"][row] * width
+    whole = table["gm"][row] * width / (2 * math.pi * table["ft"][row])
+    alpha = table["gm"][row] / table["gd0"][row]
+    part = table["c_model"][row] * math.sqrt(table["delta_model"][row] / (5 * table["gamma_model"][row]))
+    line = next(line for line in (out / "sg13_lv_nmos_tt_twoport.csv").read_text().splitlines()
+                if line.startswith("zero,0.6,"))
+    frequency, bopt = float(line.split(",")[3]), float(line.split(",")[7])
+    omega = 2 * math.pi * frequency
+    assert frequency == pytest.approx(1e9)
+    assert bopt == pytest.approx(-omega * whole + omega * cgs * alpha * part, rel=0.01)
+    assert abs(bopt / (-omega * whole - omega * cgs * alpha * part) - 1) > 0.05

@@ -48,7 +48,7 @@ The `copse` command reads files and writes files, so each step can be rerun alon
 | `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister) and `build/cells/CELL.gds` (tiler) from `specs/uwb_rx.toml` |
 | `copse verify` | built | runs `signoff run signoff/lna.toml` unchanged |
 | `copse extract` | built | device tables per corner in `build/extract/`, the model fit, four second-route checks and the induced gate noise decision |
-| `copse bound` | open | the optimum-network NF of eq. (24) |
+| `copse bound` | built | the optimum-network NF of eq. (24) over the pulse spectrum and over the band, its rho sweep and the optimum network |
 | `copse fit` | open | the series-L shunt-C network and its gap to the bound |
 | `copse size` | open | sizing of the whole block with ngspice in the loop |
 
@@ -56,10 +56,14 @@ A command that is not built yet exits with status 2 and names its open item.
 
 `make extract` runs `copse extract --device sg13_lv_nmos --L 0.13u --corners
 cornerMOSlv` at every corner of the specification table. It needs ngspice and
-PDK_ROOT, takes about a second, and exits with status 1 when a second-route check
-misses its limit. Its results are discussed in doc/extract.rst and
-doc/induced_gate_noise.rst. CI runs only its quick form (`--quick`, one corner)
-through the tests.
+PDK_ROOT, takes about two seconds, and exits with status 1 when a second-route
+check misses its limit. CI runs only its quick form (`--quick`, one corner)
+through the tests. The tables it writes feed the bound:
+
+    copse bound --pulse doublet --sigma 0.1592n --rs 50 --power 3m --corner ss_hot
+
+The datasheets in doc/ (device extraction, induced gate noise study,
+optimum-network bound) hold the results of both.
 
 ## 3 Cells
 
@@ -76,10 +80,11 @@ The spec is checked before anything is written, so a garbled spec writes nothing
 
 | path | contents |
 |---|---|
-| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction and the gate noise decision |
+| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction, the gate noise decision, pulses and the bound |
 | specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
 | signoff/ | lna.toml, the locked specification table and the open items |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
 | doc/ | design review, timing and study reports |
+| benchmarks/ | timings that gate nothing, such as one eq. (24) evaluation against one ngspice run |
 
 Neither GDS nor extraction output is committed.
