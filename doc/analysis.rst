@@ -93,7 +93,7 @@ of sg13_lv_nmos (2 x 5 um, tt, VGS = 0.6 V, 1 GHz) the .sp run gives
 Bopt = -84.09 uS. With the whole gate capacitance of 14.16 fF and the
 correlation term of the same operating point, the classical sign gives
 -84.31 uS and the sign of eq. (17) as printed -93.67 uS. These figures come from
-``make extract`` at commit 43e10e5, and the quick run in CI repeats the check
+``make extract`` at commit ed97dba, and the quick run in CI repeats the check
 (test_psp_correlation_has_the_classical_sign). A numeric minimum of F over the
 source admittance of the two-port of eq. (9) to (14) agrees with the closed form
 within 1 % in Xa and Bb, and the swapped sign misses it by more than 5 %

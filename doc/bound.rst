@@ -29,7 +29,7 @@ correlated gate noise, are set out in the analysis notes, Sections 2 and 3.
 
 Every figure below was made by
 ``copse bound --pulse doublet --sigma 0.1592n --rs 50 --power P --corner C`` on
-the tables of ``make extract``, both at commit 43e10e5, with the noise coefficients
+the tables of ``make extract``, both at commit ed97dba, with the noise coefficients
 of the model unless a stated set is named.
 
 2 NF_opt against rho
@@ -315,8 +315,8 @@ reduces to F - 1 = lambda w at the pulse-weighted frequency instead.
 7 Cost of one evaluation
 ========================
 
-``python benchmarks/bound_vs_ngspice.py 10``, held to one core with taskset on
-this machine (AMD EPYC), timed one eq. (24) evaluation on 20,001 frequencies at
-1.98 ms (mean of 10) and one ngspice .noise run of the input device from 0.8 to
-2.8 GHz in 201 points at 89.5 ms (median of 10), start-up and model loading
-included. The ratio is 45. The benchmark gates nothing.
+``python benchmarks/bound_vs_ngspice.py 10`` at commit ed97dba, held to one core
+with taskset on this machine (AMD EPYC), timed one eq. (24) evaluation on 20,001
+frequencies at 1.88 ms (mean of 10) and one ngspice .noise run of the input
+device from 0.8 to 2.8 GHz in 201 points at 83.2 ms (median of 10), start-up and
+model loading included. The ratio is 44. The benchmark gates nothing.

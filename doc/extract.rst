@@ -27,8 +27,8 @@ study.
 
 Every figure below comes from one run of
 ``copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2``
-(``make extract``) at commit 43e10e5. The whole run, fifteen ngspice runs two at a time, took
-1.7 s on this machine.
+(``make extract``) at commit ed97dba. The whole run, fifteen ngspice runs two at
+a time, took 1.6 s on this machine.
 
 2 Tables at three bias points
 =============================

@@ -19,7 +19,7 @@ set too).
 
 Every figure comes from
 ``copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2``
-(``make extract``) at commit 43e10e5, and from the report it wrote
+(``make extract``) at commit ed97dba, and from the report it wrote
 (build/extract/sg13_lv_nmos_report.txt) and its two-port tables
 (build/extract/sg13_lv_nmos_CORNER_twoport.csv).
 
