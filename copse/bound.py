@@ -180,7 +180,12 @@ def noise_figure(pulse, device, rs, band=None, points=20001):
         if not high > low:
             raise BoundError("the band holds none of the pulse")
     omega = pulses.grid(low, high, points)
+    if not device.delta > 0:
+        raise BoundError("the bound needs induced gate noise (delta > 0): without it Xa_opt is infinite "
+                         "and NF_opt tends to 0 dB")
     best = optimum(device, omega, rs)
+    if not np.all(np.isfinite(best.factor)):
+        raise BoundError("the optimum network gave a noise factor that is not finite")
     inverse = pulses.weighted(pulse, omega, 1 / best.factor)
     return 10 * math.log10(1 / inverse), best
 

@@ -304,3 +304,8 @@ def test_missing_extraction_folder_names_the_remedy(tmp_path, capsys):
     status, captured = _run(arguments + [f"--tables={tmp_path}"], capsys)
     assert status != 0
     assert "run make extract first" in captured.err
+
+
+def test_device_without_gate_noise_stops():
+    with pytest.raises(bound.BoundError, match="delta > 0"):
+        bound.noise_figure(pulses.Doublet(0.1592e-9), dataclasses.replace(DEVICE, delta=0.0), RS)
