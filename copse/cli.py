@@ -9,14 +9,13 @@ import shutil
 import subprocess
 import sys
 
-from copse import bound, extract, netlist, spec as specs
+from copse import bound, extract, fit, netlist, spec as specs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = "{pdk_root}/ihp-sg13g2/libs.tech/klayout"
 
 # What is still to come, with the open item that tracks it in signoff/pending
 NOT_BUILT = {
-    "fit":     "copse:fit",
     "size":    "copse:size",
 }
 
@@ -114,6 +113,10 @@ def main(argv=None):
     bound.add_arguments(command)
     command.set_defaults(run=bound.main)
 
+    command = commands.add_parser("fit", help="the series-L shunt-C network and its gap to the bound")
+    fit.add_arguments(command)
+    command.set_defaults(run=fit.main)
+
     for name in NOT_BUILT:
         command = commands.add_parser(name, help="not built yet")
         command.set_defaults(run=not_built)
@@ -123,7 +126,7 @@ def main(argv=None):
         parser.error(f"unrecognised arguments: {' '.join(extra)}")
     try:
         return arguments.run(arguments)
-    except (specs.SpecError, extract.ExtractError, bound.BoundError) as error:
+    except (specs.SpecError, extract.ExtractError, bound.BoundError, fit.FitError) as error:
         print(f"copse {arguments.command}: {error}", file=sys.stderr)
         return 1
 

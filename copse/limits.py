@@ -31,6 +31,13 @@ class Limits:
     path: str
     kit: str
     corners: tuple
+    rows: dict = None
+
+    def row(self, name):
+        """The bounds of a row of the table, as (least, greatest) with None for an open side."""
+        if not self.rows or name not in self.rows:
+            raise LimitsError(f"{self.path}: no row named {name!r}")
+        return self.rows[name]
 
     def corner(self, name):
         for corner in self.corners:
@@ -81,4 +88,13 @@ def load(path):
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise LimitsError(f"{path}: a corner is named twice")
-    return Limits(str(path), kit, tuple(corners))
+
+    rows = {}
+    for entry in data.get("spec", []):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise LimitsError(f"{path}: a [[spec]] row has no name")
+        where = f"{path}: row {entry['name']}"
+        least = _number(where, "min", entry["min"]) if "min" in entry else None
+        greatest = _number(where, "max", entry["max"]) if "max" in entry else None
+        rows[entry["name"]] = (least, greatest)
+    return Limits(str(path), kit, tuple(corners), rows)

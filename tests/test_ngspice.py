@@ -105,3 +105,11 @@ def test_garbled_corners_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(limits.LimitsError, match=message):
         limits.load(path)
+
+
+def test_rows_of_the_locked_table(root):
+    table = limits.load(root / "signoff" / "lna.limits.toml")
+    assert table.row("s11") == (None, -10.0)
+    assert table.row("ip3_slope") == (2.8, 3.2)
+    with pytest.raises(limits.LimitsError, match="no row named 'nf'"):
+        table.row("nf")
