@@ -5,9 +5,9 @@ Analysis commands
 1 Rules of the analysis
 =======================
 
-copse extract and copse bound are built, and copse fit is not yet, with its open
-items in signoff/pending. The rules below hold for all three, because each one
-closes a case that the plan as first written would have passed wrongly.
+copse extract, copse bound and copse fit are built. The rules below hold for all
+three, because each one closes a case that the plan as first written would have
+passed wrongly.
 
 1.1 Which capacitance enters where
 ----------------------------------
@@ -18,7 +18,8 @@ Radio", eq. (11), (14), (18), (23) and (27)). Overlap and Miller capacitance loa
 the gate but add no such noise. The effective input capacitance Cin therefore
 enters only as shunt loading, in Bb of eq. (19) to (22) and in the constraint
 Cb >= Cin + Cpad of the fit. copse bound prints Bb as the whole susceptance at the
-gate and, beside it, Bb - w Cin, the part that the network must add. A lossless
+gate and, beside it, Bb - w Cin, the part that the network must add, and copse
+fit takes Cb as the whole gate capacitance and prints Cm = Cb - Cin - Cpad. A lossless
 shunt capacitance added at the gate leaves the single-tone NF_opt unchanged
 (test_shunt_capacitance_leaves_the_single_tone_unchanged), and Cin put in place
 of Cgs in the noise terms raises it by more than 0.01 dB
@@ -38,7 +39,7 @@ its result for sg13_lv_nmos are given in the induced gate noise study.
 2 Printed forms that were corrected
 ===================================
 
-Every closed form in copse/bound.py is derived from eq. (16) and (17) of "Low-Noise
+Every closed form in copse/bound.py and copse/fit.py is derived from eq. (16) and (17) of "Low-Noise
 Amplifier Design for Ultrawideband Radio", or from eq. (1) and (6) to (8), and not
 copied from its printed form. The printed forms below disagree with those
 equations.
@@ -72,6 +73,18 @@ equations.
        convention gives -w Cgs (1 + alpha abs(c) sqrt(delta / 5 gamma)), so the
        printed sign is wrong. The classical form, and the one copse bound uses, is
        -w Cgs (1 - alpha abs(c) sqrt(delta / 5 gamma)) (Section 3).
+   * - eq. (38)
+     - F1 = delta / (5 gm Rs gd0) (1 - abs(c)^2) w^2 Cgs^2 (Rs^2 + (w La)^2)
+     - F1 = delta / (5 Rs gd0) (1 - abs(c)^2) w^2 Cgs^2 (Rs^2 + (w La)^2), eq. (17)
+       with Xa = w La. The printed gm leaves F1 in 1/S, not a number
+       (test_noise_factor_is_the_corrected_eq_38_and_39).
+   * - eq. (39)
+     - F2 = gamma / (gm Rs gm) {Rs^2 w^2 [Cb + Cgs x]^2 + [1 - w^2 La (Cb + Cgs x)]^2},
+       x = (gm / gd0) abs(c) sqrt(delta / 5 gamma)
+     - F2 = gamma gd0 / (gm^2 Rs) {...} with Cb - Cgs x in both brackets. The
+       printed form lacks gd0 and is in 1/S; the sign of x follows Section 3
+       (test_noise_factor_is_the_corrected_eq_38_and_39, and the Fig. 1(b)
+       simulation in Series-L shunt-C fit against the bound, Section 7).
    * - eq. (35)
      - P(w) = sqrt(4 sigma sqrt(pi) / 3) (sigma w)^2 exp(-(sigma w)^2 / 2)
      - The transform of eq. (34) under exp(-j w t) is sqrt(2) larger

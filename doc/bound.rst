@@ -305,8 +305,9 @@ would use under 2 % of the 4 dB. What the block spends lies
 elsewhere: in a network that cannot follow Xa_opt (the S11 row limits La to about
 4.5 nH, against 60 to 390 nH here), in the loss of La, in the feedback resistor
 and the current-reuse PMOS, and in the stages after the cascode. The bound is
-therefore a floor for the input device alone, and the suboptimum network of the
-fit measures the first of these costs.
+therefore a floor for the input device alone. The series-L shunt-C network
+measures the first of these costs, 0.26 to 1.15 dB in the band from 10 down to
+1 mW (Series-L shunt-C fit against the bound, Section 3).
 
 The paper's eq. (33) does not apply to this device. It assumes lambda w1 >> 1,
 while here F - 1 at 0.8 GHz is 0.003, so lambda w1 is about 0.003, and eq. (32)

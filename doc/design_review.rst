@@ -56,7 +56,12 @@ or the open item under which that test is still to come.
      - blocker
      - La is a variable of copse size, bounded by the S11 feasibility check. The
        fit's La is only a starting point.
-     - Row s11 and the sizing runs (open items lna:spec:s11 and copse:size).
+     - The S11 feasibility of copse fit, which prints the best worst-band S11
+       of the fitted La with any shunt R and C and says when it misses the s11
+       row (test_best_s11_against_a_grid,
+       test_best_s11_against_the_design_review; Series-L shunt-C fit against
+       the bound, Section 6).
+       Row s11 and the sizing runs remain open (lna:spec:s11 and copse:size).
    * - 6
      - For W = 10 um the intrinsic cgs is 3.19 fF but overlaps and Miller bring the
        gate load to about 16.7 fF, so a bound on cgs alone is four times too
@@ -103,7 +108,7 @@ or the open item under which that test is still to come.
 
 A second reading of the plan found two cases in the analysis commands. Both hold
 for the plan as written. The second is closed by copse extract. The first is
-closed for copse bound, and waits for copse fit in signoff/pending.
+closed for copse bound and copse fit.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +130,9 @@ closed for copse bound, and waits for copse fit in signoff/pending.
      - The extraction tables carry intrinsic cgs apart from Cin
        (test_quick_run_writes_a_full_table).
        test_shunt_capacitance_leaves_the_single_tone_unchanged and
-       test_cin_in_the_noise_terms_would_be_caught hold copse bound to it. The
-       fit's test is still open (copse:fit:intrinsic_cgs).
+       test_cin_in_the_noise_terms_would_be_caught hold copse bound to it, and
+       test_noise_factor_is_the_corrected_eq_38_and_39 and
+       test_cb_just_under_cin_and_cpad_is_refused hold copse fit.
    * - 2
      - With delta = 0 and a 5 ohm gate resistance (Cgs 100 fF, gm 50 mS,
        gamma gd0 60 mS), Gopt and NFmin - 1 both rise with frequency within 20 %

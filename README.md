@@ -49,7 +49,7 @@ The `copse` command reads files and writes files, so each step can be rerun alon
 | `copse verify` | built | runs `signoff run signoff/lna.toml` unchanged |
 | `copse extract` | built | device tables per corner in `build/extract/`, the model fit, four second-route checks and the induced gate noise decision |
 | `copse bound` | built | the optimum-network NF of eq. (24) over the pulse spectrum and over the band, its rho sweep and the optimum network |
-| `copse fit` | open | the series-L shunt-C network and its gap to the bound |
+| `copse fit` | built | the series-L shunt-C network, its gap to the bound and the S11 that its La allows |
 | `copse size` | open | sizing of the whole block with ngspice in the loop |
 
 A command that is not built yet exits with status 2 and names its open item.
@@ -61,9 +61,10 @@ check misses its limit. CI runs only its quick form (`--quick`, one corner)
 through the tests. The tables it writes feed the bound:
 
     copse bound --pulse doublet --sigma 0.1592n --rs 50 --power 3m --corner ss_hot
+    copse fit --net seriesL-shuntC --power 3m --corner ss_hot
 
 The datasheets in doc/ (device extraction, induced gate noise study,
-optimum-network bound) hold the results of both.
+optimum-network bound, series-L shunt-C fit) hold their results.
 
 ## 3 Cells
 
@@ -80,7 +81,7 @@ The spec is checked before anything is written, so a garbled spec writes nothing
 
 | path | contents |
 |---|---|
-| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction, the gate noise decision, pulses and the bound |
+| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction, the gate noise decision, pulses, the bound and the fit |
 | specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
 | signoff/ | lna.toml, the locked specification table and the open items |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
