@@ -253,24 +253,41 @@ def devices(header, table, power, rho=None, noise_set=None):
 # Command
 # ------------------------------------------------------------------------------
 
-def add_arguments(parser):
+def add_pulse_arguments(parser, sigma=None):
     parser.add_argument("--pulse", default="doublet", help="doublet, tone or brickwall (default: %(default)s)")
-    parser.add_argument("--sigma", help="sigma of the doublet with its unit, such as 0.1592n")
+    parser.add_argument("--sigma", default=sigma, help="sigma of the doublet with its unit, such as 0.1592n"
+                        + (" (default: %(default)s)" if sigma else ""))
     parser.add_argument("--f0", help="frequency of the tone, such as 1.5g")
     parser.add_argument("--f1", help="lower edge of the brickwall, such as 0.8g")
     parser.add_argument("--f2", help="upper edge of the brickwall, such as 2.8g")
     parser.add_argument("--rs", default="50", help="source resistance in ohm (default: %(default)s)")
-    parser.add_argument("--power", required=True, help="power of the input device, ID VDD, such as 3m")
+
+
+def add_table_arguments(parser):
     parser.add_argument("--corner", default="tt", help="corner of the extraction table (default: %(default)s)")
     parser.add_argument("--device", default="sg13_lv_nmos", help="device of the table (default: %(default)s)")
     parser.add_argument("--tables", default="build/extract",
                         help="folder of the extraction tables (default: %(default)s)")
     parser.add_argument("--table", help="a table written elsewhere, in place of the folder's")
+    parser.add_argument("--spec", default="specs/uwb_rx.toml",
+                        help="spec of the band and the off-chip network (default: %(default)s)")
+
+
+def table_path(arguments):
+    """The table a command reads, with the remedy when the folder has none."""
+    path = pathlib.Path(arguments.table or pathlib.Path(arguments.tables) / f"{arguments.device}_{arguments.corner}.csv")
+    if arguments.table is None and not path.is_file():
+        raise BoundError(f"{path}: no extraction table; run make extract first, or give --table")
+    return path
+
+
+def add_arguments(parser):
+    add_pulse_arguments(parser)
+    parser.add_argument("--power", required=True, help="power of the input device, ID VDD, such as 3m")
     parser.add_argument("--rho", help="evaluate at this rho only, in place of the sweep")
     parser.add_argument("--noise-set", help="delta and c from a stated set (" + ", ".join(gatenoise.STATED)
                         + ") in place of the table's")
-    parser.add_argument("--spec", default="specs/uwb_rx.toml",
-                        help="spec whose band gives the second integration (default: %(default)s)")
+    add_table_arguments(parser)
 
 
 def _value(name, text, with_unit=True):
@@ -312,9 +329,7 @@ def main(arguments):
         raise BoundError(str(error)) from None
     band = (2 * math.pi * design.sections["band"]["start"], 2 * math.pi * design.sections["band"]["stop"])
 
-    path = pathlib.Path(arguments.table or pathlib.Path(arguments.tables) / f"{arguments.device}_{arguments.corner}.csv")
-    if arguments.table is None and not path.is_file():
-        raise BoundError(f"{path}: no extraction table; run make extract first, or give --table")
+    path = table_path(arguments)
     try:
         header, table = extract.read_table(path)
     except extract.ExtractError as error:

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import pathlib
 from dataclasses import dataclass
 
 import numpy as np
@@ -202,28 +201,19 @@ def paper_example(pulse, rs, band):
 
 def add_arguments(parser):
     parser.add_argument("--net", default="seriesL-shuntC", help=f"network ({', '.join(NETWORKS)})")
-    parser.add_argument("--pulse", default="doublet", help="doublet, tone or brickwall (default: %(default)s)")
-    parser.add_argument("--sigma", default="0.1592n", help="sigma of the doublet (default: %(default)s)")
-    parser.add_argument("--f0", help="frequency of the tone")
-    parser.add_argument("--f1", help="lower edge of the brickwall")
-    parser.add_argument("--f2", help="upper edge of the brickwall")
-    parser.add_argument("--rs", default="50", help="source resistance in ohm (default: %(default)s)")
+    bound.add_pulse_arguments(parser, sigma="0.1592n")
     parser.add_argument("--rload", default="50", help="load of eq. (40) in ohm, for G in dB (default: %(default)s)")
     parser.add_argument("--power", default="3m", help="power of the input device (default: %(default)s)")
     parser.add_argument("--power-span", default="0",
                         help="also search the power from P / (1 + span) to P (1 + span) (default: %(default)s)")
     parser.add_argument("--rho", help="hold rho here in place of the search")
     parser.add_argument("--sweep", action="store_true", help="fit at every row of the table and print the gap")
-    parser.add_argument("--la", help="evaluate this La in place of the fit (with --cb)")
-    parser.add_argument("--cb", help="evaluate this whole gate capacitance Cb (with --la)")
+    parser.add_argument("--la", help="evaluate this La in place of the fit (with --cb and --rho)")
+    parser.add_argument("--cb", help="evaluate this whole gate capacitance Cb (with --la and --rho)")
     parser.add_argument("--cpad", help="pad capacitance at the gate (default: the spec's offchip pad)")
     parser.add_argument("--trials", default="40", help="TPE trials, a count (default: %(default)s)")
     parser.add_argument("--seed", default="1", help="seed of the TPE sampler (default: %(default)s)")
-    parser.add_argument("--corner", default="tt", help="corner of the extraction table (default: %(default)s)")
-    parser.add_argument("--device", default="sg13_lv_nmos", help="device of the table (default: %(default)s)")
-    parser.add_argument("--tables", default="build/extract", help="folder of the extraction tables")
-    parser.add_argument("--table", help="a table written elsewhere, in place of the folder's")
-    parser.add_argument("--spec", default="specs/uwb_rx.toml", help="spec of the band, La's Q and the pad")
+    bound.add_table_arguments(parser)
     parser.add_argument("--limits", default="signoff/lna.limits.toml", help="table of the s11 row")
     parser.add_argument("--paper-example", action="store_true", help="print the paper's example and stop")
 
@@ -276,10 +266,8 @@ def main(arguments):
     if given and (arguments.la is None or arguments.cb is None or arguments.rho is None):
         raise FitError("--la and --cb go together, with --rho for the device")
 
-    path = pathlib.Path(arguments.table or pathlib.Path(arguments.tables) / f"{arguments.device}_{arguments.corner}.csv")
-    if arguments.table is None and not path.is_file():
-        raise FitError(f"{path}: no extraction table; run make extract first, or give --table")
     try:
+        path = bound.table_path(arguments)
         header, table = extract.read_table(path)
         if arguments.rho is not None:
             point = bound.devices(header, table, power, _number("--rho", arguments.rho))[0]

@@ -220,3 +220,10 @@ def test_bad_input_stops(change, message, capsys):
     assert status != 0
     assert captured.err.startswith("copse fit: ")
     assert re.search(message, captured.err), captured.err
+
+
+def test_missing_extraction_folder_names_the_remedy(tmp_path, capsys):
+    arguments = [word for word in _arguments() if not word.startswith("--table=")]
+    status = cli.main(arguments + [f"--tables={tmp_path}"])
+    assert status != 0
+    assert "run make extract first" in capsys.readouterr().err
