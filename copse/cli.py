@@ -44,14 +44,16 @@ def build(arguments):
         design.cell(name)
     folder = pathlib.Path(arguments.out)
 
-    # netlists
-    written = netlist.write(design, folder)
+    # netlists and the benches' off-chip values
+    offchip = pathlib.Path(arguments.benches) / "offchip.spice"
+    written = netlist.write(design, folder, arguments.benches)
     for path in written:
-        if path.stem in names:
+        if path.stem in names or path == offchip:
             print(f"copse build: wrote {path}")
 
-    # layouts
-    if arguments.no_layout:
+    # layouts of the central cells, as the block has none yet
+    drawn = [name for name in names if design.cell(name).kind in specs.CELL_KINDS]
+    if arguments.no_layout or not drawn:
         return 0
     klayout = shutil.which("klayout")
     if klayout is None:
@@ -60,12 +62,12 @@ def build(arguments):
     environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH.format(pdk_root=_pdk_root()))
     command = [klayout, "-zz", "-r", str(ROOT / "copse" / "layout" / "tiler.py"),
                "-rd", f"root={ROOT}", "-rd", f"spec={arguments.spec}",
-               "-rd", f"out={folder}", "-rd", f"cells={','.join(names)}"]
+               "-rd", f"out={folder}", "-rd", f"cells={','.join(drawn)}"]
     result = subprocess.run(command, env=environment)
     if result.returncode != 0:
         print("copse build: the tiler failed", file=sys.stderr)
         return 1
-    missing = [name for name in names if not (folder / f"{name}.gds").is_file()]
+    missing = [name for name in drawn if not (folder / f"{name}.gds").is_file()]
     if missing:
         print(f"copse build: the tiler wrote no GDS for {', '.join(missing)}", file=sys.stderr)
         return 1
@@ -97,6 +99,7 @@ def main(argv=None):
     command = commands.add_parser("build", help="write the netlists and layouts of the cells")
     command.add_argument("--spec", default="specs/uwb_rx.toml")
     command.add_argument("--out", default="build/cells")
+    command.add_argument("--benches", default="build/benches", help="folder of the benches' off-chip values")
     command.add_argument("--no-layout", action="store_true", help="write the netlists only")
     command.add_argument("cells", nargs="*", help="cells to build (default: every cell)")
     command.set_defaults(run=build)

@@ -1,20 +1,47 @@
 # ==============================================================================
-# netlist.py   SPICE netlister for the central cells
+# netlist.py   SPICE netlister for the cells and the block
 # ==============================================================================
 
+import math
 import pathlib
 
 import jinja2
 
+from copse import spec as specs
 from copse import units
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
 PORTS = {
-    "nmos_array":  ("D", "G", "S", "VSS"),
-    "cmim_array":  ("TOP", "BOT"),
-    "rppd_string": ("A", "B", "VSS"),
+    "nmos_array":        ("D", "G", "S", "VSS"),
+    "cmim_array":        ("TOP", "BOT"),
+    "rppd_string":       ("A", "B", "VSS"),
+    "current_reuse_ssf": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
 }
+
+MODELS = {
+    "nmos": "sg13_lv_nmos",
+    "pmos": "sg13_lv_pmos",
+    "rppd": "rppd",
+    "cmim": "cap_cmim",
+}
+
+# ------------------------------------------------------------------------------
+# Kit passives at res_typ and cap_typ
+# ------------------------------------------------------------------------------
+# From libs.tech/ngspice/models: cornerRES.lib (rsh_rppd), resistors_mod.lib
+# (subcircuit rppd and model res_rppd), cornerCAP.lib (cap_carea) and
+# capacitors_mod.lib (model cmim_core). The rppd width is widened twice, by
+# 6 nm in the subcircuit's weff and by 6 nm more as the r3_cmc xw.
+
+RPPD_SHEET  = 260.0             # ohm per square
+RPPD_END    = 35e-6             # ohm m per end contact, rzspec
+RPPD_WIDEN  = 12e-9             # m
+RPPD_LENGTH = (0.5e-6, 1000e-6)
+
+CMIM_AREA   = 1.5e-3            # F/m2, cap_carea
+CMIM_EDGE   = 40e-12            # F/m, CJSW
+CMIM_SIDE   = 75e-6             # greatest square, MIM.g of 5625 um2
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -23,8 +50,69 @@ _environment = jinja2.Environment(
 )
 
 
+# ------------------------------------------------------------------------------
+# Passive sizes
+# ------------------------------------------------------------------------------
+
+def _snap(value):
+    return round(value / specs.GRID) * specs.GRID
+
+
+def rppd_resistance(width, length):
+    return RPPD_SHEET * length / (width + RPPD_WIDEN) + 2 * RPPD_END / width
+
+
+def rppd_length(resistance, width):
+    """Drawn length of one rppd (b=0) of the given width, on the grid."""
+    body = resistance - 2 * RPPD_END / width
+    return _snap(body * (width + RPPD_WIDEN) / RPPD_SHEET)
+
+
+def cmim_capacitance(side):
+    return CMIM_AREA * side ** 2 + 4 * CMIM_EDGE * side
+
+
+def cmim_units(capacitance):
+    """Equal square units for a capacitance, as (count, side on the grid)."""
+    count = max(1, math.ceil(capacitance / cmim_capacitance(CMIM_SIDE) - 1e-9))
+    share = capacitance / count
+    side = (-4 * CMIM_EDGE + math.sqrt((4 * CMIM_EDGE) ** 2 + 4 * CMIM_AREA * share)) / (2 * CMIM_AREA)
+    return count, _snap(side)
+
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+def _part(where, device, values):
+    part = {"model": MODELS[device], "count": 1}
+    if device in ("nmos", "pmos"):
+        part["w"] = units.spice(values["fingers"] * values["finger_width"])
+        part["l"] = units.spice(values["length"])
+        part["ng"] = values["fingers"]
+    elif device == "rppd":
+        resistance, width = values["resistance"], values["width"]
+        length = rppd_length(resistance, width)
+        if not RPPD_LENGTH[0] <= length <= RPPD_LENGTH[1]:
+            least, greatest = (units.spice(limit) for limit in RPPD_LENGTH)
+            raise specs.SpecError(f"{where}: {units.spice(resistance)} ohm at {units.spice(width)} needs an rppd "
+                                  f"{units.spice(length)} long, outside {least} to {greatest}")
+        part["w"] = units.spice(width)
+        part["l"] = units.spice(length)
+    else:
+        count, side = cmim_units(values["capacitance"])
+        part["count"] = count
+        part["w"] = part["l"] = units.spice(side)
+    return part
+
+
 def _view(cell):
     view = {"name": cell.name}
+    if cell.kind in specs.BLOCK_KINDS:
+        devices = specs.BLOCK_KINDS[cell.kind]
+        view["parts"] = {name: _part(f"cell {cell.name}.{name}", devices[name], values)
+                         for name, values in cell.values.items()}
+        return view
     for key, value in cell.values.items():
         view[key] = units.spice(value) if isinstance(value, float) else value
     if cell.kind == "nmos_array":
@@ -32,19 +120,38 @@ def _view(cell):
     return view
 
 
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
 def render(spec, cell):
     template = _environment.get_template(f"{cell.kind}.spice.j2")
     return template.render(cell=_view(cell), source=spec.path)
 
 
-def write(spec, folder):
-    """Render every cell first, then write, so that a failure writes nothing."""
-    texts = {cell.name: render(spec, cell) for cell in spec.cells}
+def offchip(spec):
+    """The benches' off-chip network as one .param line."""
+    values = spec.sections["offchip"]
+    series = 2 * math.pi * values["la_q_frequency"] * values["la"] / values["la_q"]
+    params = {
+        "la":     values["la"],
+        "rla":    series,
+        "cblock": values["dc_block"],
+        "cpad":   values["pad"],
+        "rport":  values["port"],
+        "iref":   values["iref"],
+    }
+    line = " ".join(f"{name}={units.spice(value)}" for name, value in params.items())
+    return f"* off-chip network of the benches, written by copse build from {spec.path}\n.param {line}\n"
+
+
+def write(spec, folder, benches=None):
+    """Render every file first, then write, so that a failure writes nothing."""
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = []
-    for name, text in texts.items():
-        path = folder / f"{name}.spice"
+    texts = {folder / f"{cell.name}.spice": render(spec, cell) for cell in spec.cells}
+    if benches is not None:
+        texts[pathlib.Path(benches) / "offchip.spice"] = offchip(spec)
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-        paths.append(path)
-    return paths
+    return list(texts)

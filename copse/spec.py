@@ -70,6 +70,64 @@ CELL_KINDS = {
     },
 }
 
+# A block holds kit devices only. Its kind fixes the instances and the device of
+# each, and its template the nodes. The netlister sizes rppd and cap_cmim from
+# these values, and 5 fF is a square cap_cmim unit well over 1.3 um2.
+DEVICES = {
+    "nmos": {
+        "fingers":          ("count", 1, 1000),
+        "finger_width":     ("finger", 0.15e-6, 10e-6),
+        "length":           ("length", 0.13e-6, 10e-6),
+    },
+    "pmos": {
+        "fingers":          ("count", 1, 1000),
+        "finger_width":     ("finger", 0.15e-6, 10e-6),
+        "length":           ("length", 0.13e-6, 10e-6),
+    },
+    "rppd": {
+        "resistance":       ("value", 10.0, 500e3),
+        "width":            ("length", 0.5e-6, 100e-6),
+    },
+    "cmim": {
+        "capacitance":      ("value", 5e-15, 50e-12),
+    },
+}
+
+BLOCK_KINDS = {
+    "current_reuse_ssf": {
+        # core
+        "m1":   "nmos",
+        "m2":   "nmos",
+        "mp":   "pmos",
+        "cp":   "cmim",
+        "rbp":  "rppd",
+        "cm":   "cmim",
+        "rf":   "rppd",
+        "rg":   "rppd",
+        # reference
+        "mn0":  "nmos",
+        "mn1":  "nmos",
+        "mp0":  "pmos",
+        "mp1":  "pmos",
+        # cascode gate
+        "rc":   "rppd",
+        "mcd":  "nmos",
+        "cvc":  "cmim",
+        # follower replica
+        "mpr":  "pmos",
+        "m3r":  "nmos",
+        "rr":   "rppd",
+        # follower
+        "c3":   "cmim",
+        "r3":   "rppd",
+        "m3":   "nmos",
+        "rd":   "rppd",
+        "c4":   "cmim",
+        "r4":   "rppd",
+        "m4":   "nmos",
+    },
+}
+
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
@@ -155,6 +213,23 @@ def _section(where, table, schema, errors):
     return values
 
 
+def _instances(where, body, instances, errors):
+    values = {}
+    for name in body:
+        if name not in instances:
+            errors.append(f"{where}: unknown instance {name!r}")
+    for name, device in instances.items():
+        if name not in body:
+            errors.append(f"{where}: missing instance {name!r} ({device})")
+            continue
+        table = body[name]
+        if not isinstance(table, dict):
+            errors.append(f"{where}.{name} = {table!r}: must be a table of {', '.join(DEVICES[device])}")
+            continue
+        values[name] = _section(f"{where}.{name}", table, DEVICES[device], errors)
+    return values
+
+
 def check(data, path="<spec>"):
     """Check a parsed spec table and return the Spec, or raise with every fault."""
     errors = []
@@ -200,10 +275,13 @@ def check(data, path="<spec>"):
             errors.append(f"{where}: named twice")
         seen.add(name)
         kind = entry.get("kind")
-        if kind not in CELL_KINDS:
-            errors.append(f"{where}: kind {kind!r} is not one of {', '.join(CELL_KINDS)}")
-            continue
         body = {key: value for key, value in entry.items() if key not in ("name", "kind")}
+        if kind in BLOCK_KINDS:
+            cells.append(Cell(name, kind, _instances(where, body, BLOCK_KINDS[kind], errors)))
+            continue
+        if kind not in CELL_KINDS:
+            errors.append(f"{where}: kind {kind!r} is not one of {', '.join([*CELL_KINDS, *BLOCK_KINDS])}")
+            continue
         values = _section(where, body, CELL_KINDS[kind], errors)
         if kind == "cmim_array" and values.get("unit_width") and values.get("unit_length"):
             area = values["unit_width"] * values["unit_length"]

@@ -40,16 +40,26 @@ or the open item under which that test is still to come.
      - blocker
      - Every spot value is referred to 290 K before weighting, the NF budget is per
        contributor at ss_hot, and sizing keeps 0.4 dB of margin.
-     - The 6 dB pad hand check (6.70 dB at 85 C, 5.31 dB at -40 C) of the
-       measurement code, and row nf_mfb (open items lna:spec:nf_mfb and
-       copse:study:topology).
+     - The 6 dB pad through the noise bench and its post code, 6.70 dB at 85 C
+       and 5.31 dB at -40 C within 0.02 dB (test_pad_through_the_noise_bench).
+       The .noise route with the source held at 290 K agrees within 0.2 dB on
+       the pad and on the block at tt (test_noise_routes_agree_on_the_pad,
+       test_noise_routes_agree_on_the_block). Row nf_mfb is met on the schematic
+       at 3.68 dB (ss_hot); the per-contributor budget and the layout stay open
+       (lna:spec:nf_mfb, copse:study:topology).
    * - 4
      - At -25 dBm per tone the follower's sink cuts off and the IM3 slope reads 3.5
        to 3.6, and IIP3 has no budget.
      - blocker
      - Two levels (-40 and -35 dBm per tone) inside the 3:1 region, one tone pair a
        run, the binding row ip3_slope, and an IIP3 line per stage.
-     - Rows iip3 and ip3_slope (open items lna:spec:iip3 and lna:spec:ip3_slope).
+     - The ip3 bench runs each pair alone at -40 and -35 dBm per tone, and row
+       ip3_slope judges each of the six IM3 products (3.03 to 3.13 on the
+       schematic). The cubic stand-in reads IIP3 within 0.2 dB of
+       sqrt(4 a1 / (3 a3)) and slopes of 3 through the same deck
+       (test_ip3_bench_on_the_cubic). Row iip3 is missed on the schematic
+       (lna:spec:iip3/schematic), and the per-stage IIP3 lines stay with
+       copse:study:topology.
    * - 5
      - La from the fit has no S11 term. Above about 4.5 nH no shunt R and C at the
        gate meets S11 of -10 dB over the band.
@@ -79,7 +89,11 @@ or the open item under which that test is still to come.
      - major
      - The sign-off op deck prints the supply current and labelled node voltages
        only. Saturation margins come from a schematic run.
-     - Row idd on the extracted netlist (open item lna:spec:idd).
+     - benches/op.sp prints idd_ma and the voltages of RFIN, OUT and IREF, and
+       probes no device. Saturation margins come from benches/margins.sp, run
+       only by ``signoff sim signoff/margins.toml margins --schematic``
+       (Benches, Section 5). Row idd on the extracted netlist waits for the
+       layout (lna:spec:idd).
    * - 8
      - A kept row lna:* lets a later DRC failure pass CI as OPEN.
      - major
@@ -100,8 +114,10 @@ or the open item under which that test is still to come.
      - blocker
      - Unit fingers of about 5 um, 100 pF DC blocks, a 10 ns two-tone record, p1db
        at the typical corner only, and a whole signoff run timed on two cores.
-     - The timing of a whole signoff run held to two cores in the timing report.
-       The benches are timed again as they are added.
+     - A whole signoff run with every bench, the 30 samples and the three faults,
+       held to two cores, in the timing report (Section 1). The block has no
+       layout yet, so the benches run on the schematic and the RC-extracted
+       block is still to be timed.
 
 2 Second review of the plan
 ===========================
@@ -147,3 +163,33 @@ closed for copse bound and copse fit.
        test_long_channel_set_reports_present, each with frequencies rising and
        falling; test_long_channel_device_has_a_resistive_twin; the decision on
        the copy at every corner (Induced gate noise study, Section 4).
+
+
+3 Review of the revised plan
+============================
+
+Of the findings on the revised plan, the one below concerns the benches and CI,
+and is closed here. The others (the current-reuse core's headroom, the sink
+margin, IDD at fast and hot, and the margins of the sweep points) belong to the
+topology study and stay with copse:study:topology.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - A whole signoff run on 2 cores with a 40 ns two-tone settle at 2 ps, 30
+       runs of 25,000 points at about 7 ms, takes about 77 minutes.
+     - major
+     - A 4 ps maximum step, shown once to read IIP3 within 0.05 dB of 2 ps, and
+       the faults budgeted with a whole drc, lvs and rc pass each.
+     - The settle check (20, 40 and 80 ns) and the step check (1, 2 and 4 ps) at
+       ss_hot on the worst pair (Benches, Section 3): 40 ns agrees with 80 ns
+       within 0.04 dB and 4 ps with 2 ps within 0.02 dB. The whole run on two
+       cores is timed in the timing report, on the schematic; the extracted
+       block is still to be timed.

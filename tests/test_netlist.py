@@ -2,13 +2,46 @@
 # test_netlist.py   netlister ports, sizes and refusals
 # ==============================================================================
 
+import os
+import shutil
+
 import pytest
 
 from conftest import SPEC
-from copse import cli, netlist, units
+from copse import cli, netlist, ngspice, units
 from copse import spec as specs
 
 DESIGN = specs.load(SPEC)
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
+
+# the block's instances as drawn up, each with its nodes and device
+BLOCK = {
+    "XM1":  ("d1 RFIN VSS VSS", "sg13_lv_nmos"),
+    "XM2":  ("x vc d1 VSS", "sg13_lv_nmos"),
+    "XMP":  ("x gp VDD VDD", "sg13_lv_pmos"),
+    "XCP":  ("RFIN gp", "cap_cmim"),
+    "XRBP": ("gp pb VSS", "rppd"),
+    "XCM":  ("RFIN VSS", "cap_cmim"),
+    "XRF":  ("x RFIN VSS", "rppd"),
+    "XRG":  ("RFIN VSS VSS", "rppd"),
+    "XMN0": ("IREF IREF VSS VSS", "sg13_lv_nmos"),
+    "XMN1": ("pb IREF VSS VSS", "sg13_lv_nmos"),
+    "XMP0": ("pb pb VDD VDD", "sg13_lv_pmos"),
+    "XMP1": ("vc pb VDD VDD", "sg13_lv_pmos"),
+    "XRC":  ("vc vcd VSS", "rppd"),
+    "XMCD": ("vcd vcd VSS VSS", "sg13_lv_nmos"),
+    "XCVC": ("vc VSS", "cap_cmim"),
+    "XMPR": ("b3 pb VDD VDD", "sg13_lv_pmos"),
+    "XM3R": ("b3 b3 s3r VSS", "sg13_lv_nmos"),
+    "XRR":  ("s3r VSS VSS", "rppd"),
+    "XC3":  ("x g3", "cap_cmim"),
+    "XR3":  ("g3 b3 VSS", "rppd"),
+    "XM3":  ("d3 g3 OUT VSS", "sg13_lv_nmos"),
+    "XRD":  ("VDD d3 VSS", "rppd"),
+    "XC4":  ("d3 g4", "cap_cmim"),
+    "XR4":  ("g4 IREF VSS", "rppd"),
+    "XM4":  ("OUT g4 VSS VSS", "sg13_lv_nmos"),
+}
 
 
 def _parse(text):
@@ -78,6 +111,154 @@ def test_rppd_string_is_one_chain():
     assert node == "B"
 
 
+# ------------------------------------------------------------------------------
+# Block lna
+# ------------------------------------------------------------------------------
+
+def _block(design=DESIGN):
+    _, ports, devices = _parse(netlist.render(design, design.cell("lna")))
+    return ports, {name: (nodes, model, params) for name, nodes, model, params in devices}
+
+
+def test_block_ports_in_order():
+    ports, _ = _block()
+    assert ports == ["RFIN", "OUT", "IREF", "VDD", "VSS"]
+
+
+def test_block_instances_and_nodes():
+    _, devices = _block()
+    assert sorted(devices) == sorted(BLOCK)
+    for name, (nodes, model) in BLOCK.items():
+        assert (" ".join(devices[name][0]), devices[name][1]) == (nodes, model), name
+
+
+def test_block_holds_kit_devices_only():
+    text = netlist.render(DESIGN, DESIGN.cell("lna"))
+    lines = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
+    assert len(lines) == len(BLOCK)
+    for line in lines:
+        words = line.split()
+        assert words[0].startswith("X"), line
+        assert [word for word in words if "=" not in word][-1] in KIT_DEVICES, line
+        assert not any(word.lower().startswith("m=") for word in words), line
+
+
+def test_block_sizes_follow_the_spec():
+    _, devices = _block()
+    cell = DESIGN.cell("lna")
+    for key, values in cell.values.items():
+        _, model, params = devices["X" + key.upper()]
+        width, length = units.parse(params["w"]), units.parse(params["l"])
+        if model.startswith("sg13_lv"):
+            assert width == pytest.approx(values["fingers"] * values["finger_width"]), key
+            assert length == pytest.approx(values["length"]), key
+            assert int(params["ng"]) == values["fingers"], key
+        elif model == "rppd":
+            assert params["b"] == "0" and width == pytest.approx(values["width"]), key
+            assert round(length / specs.GRID) * specs.GRID == pytest.approx(length, abs=1e-15), key
+            resistance = netlist.rppd_resistance(width, length)
+            assert resistance == pytest.approx(values["resistance"], rel=2e-3), key
+        else:
+            assert width == length, key
+            assert netlist.cmim_capacitance(width) == pytest.approx(values["capacitance"], rel=2e-3, abs=0), key
+
+
+def test_large_capacitance_is_split_into_equal_units():
+    data = specs.parse(SPEC.read_text().replace('cp   = { capacitance = "2000f" }',
+                                                 'cp   = { capacitance = "20p" }'))
+    _, devices = _block(data)
+    units_of_cp = sorted(name for name in devices if name.startswith("XCP"))
+    assert units_of_cp == ["XCP_1", "XCP_2", "XCP_3"]
+    sides = {devices[name][2]["w"] for name in units_of_cp}
+    assert len(sides) == 1
+    side = units.parse(sides.pop())
+    assert side <= netlist.CMIM_SIDE
+    assert 3 * netlist.cmim_capacitance(side) == pytest.approx(20e-12, rel=2e-3, abs=0)
+    for name in units_of_cp:
+        assert devices[name][0] == ["RFIN", "gp"]
+
+
+def test_undrawable_rppd_writes_nothing(tmp_path, capsys):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(SPEC.read_text().replace('rd   = { resistance = "121",   width = "4u" }',
+                                            'rd   = { resistance = "121",   width = "0.5u" }'))
+    out, benches = tmp_path / "out", tmp_path / "benches"
+    assert cli.main(["build", "--spec", str(bad), "--out", str(out), "--benches", str(benches),
+                     "--no-layout"]) == 1
+    assert "cell lna.rd: 121 ohm at 500n needs an rppd" in capsys.readouterr().err
+    assert not out.exists() and not benches.exists()
+
+
+# ------------------------------------------------------------------------------
+# Off-chip values of the benches
+# ------------------------------------------------------------------------------
+
+def test_offchip_is_one_param_line():
+    lines = netlist.offchip(DESIGN).splitlines()
+    assert lines[0].startswith("*") and "copse build" in lines[0] and str(SPEC.name) in lines[0]
+    params = [line for line in lines if line.startswith(".param")]
+    assert len(params) == 1 and len(lines) == 2
+    names = [word.split("=")[0] for word in params[0].split()[1:]]
+    assert names == ["la", "rla", "cblock", "cpad", "rport", "iref"]
+
+
+def test_offchip_series_resistance_of_la():
+    values = dict(word.split("=") for word in netlist.offchip(DESIGN).split(".param")[1].split())
+    assert units.parse(values["la"]) == pytest.approx(3.08e-9)
+    assert units.parse(values["rla"]) == pytest.approx(1.16, rel=5e-3)
+    assert units.parse(values["iref"]) == pytest.approx(100e-6)
+
+
+def test_build_writes_the_block_and_offchip_without_layout(tmp_path, capsys):
+    out, benches = tmp_path / "out", tmp_path / "benches"
+    # no --no-layout: a block alone must not start the tiler
+    assert cli.main(["build", "--spec", str(SPEC), "--out", str(out), "--benches", str(benches), "lna"]) == 0
+    assert (out / "lna.spice").read_text() == netlist.render(DESIGN, DESIGN.cell("lna"))
+    assert (benches / "offchip.spice").read_text() == netlist.offchip(DESIGN)
+    assert not list(out.glob("*.gds"))
+    assert f"wrote {benches / 'offchip.spice'}" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Second route: the netlisted passives in ngspice at tt
+# ------------------------------------------------------------------------------
+
+PASSIVES = ("rf", "r3", "cp", "cm")
+
+
+def test_passives_simulate_to_the_spec(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")), "the kit is missing"
+    _, devices = _block()
+    sizes = {key: devices["X" + key.upper()][2] for key in PASSIVES}
+    resistors = [key for key in PASSIVES if key.startswith("r")]
+    capacitors = [key for key in PASSIVES if key.startswith("c")]
+    res, _ = ngspice.library("ihp-sg13g2", "cornerRES")
+    cap, _ = ngspice.library("ihp-sg13g2", "cornerCAP")
+
+    # each passive as netlisted, alone on its own source
+    deck = ["* netlisted passives of lna", f'.lib "{res}" res_typ', f'.lib "{cap}" cap_typ', ".temp 27"]
+    for key in resistors:
+        deck += [f"v{key} {key} 0 0.1", f"x{key} {key} 0 0 rppd w={sizes[key]['w']} l={sizes[key]['l']} b=0"]
+    for key in capacitors:
+        deck += [f"v{key} {key} 0 dc 0 ac 1", f"x{key} {key} 0 cap_cmim w={sizes[key]['w']} l={sizes[key]['l']}"]
+    deck += [".control", "set wr_vecnames", "set wr_singlescale", "op"]
+    deck += [f"let r_{key} = -0.1 / i(v{key})" for key in resistors]
+    deck += ["wrdata op.txt " + " ".join(f"r_{key}" for key in resistors), "ac lin 1 1g 1g"]
+    deck += [f"let c_{key} = imag(-i(v{key})) / (2 * pi * 1e9)" for key in capacitors]
+    deck += ["wrdata ac.txt " + " ".join(f"c_{key}" for key in capacitors), ".endc", ".end"]
+
+    folder = ngspice.prepare(tmp_path / "passives", "ihp-sg13g2")
+    ngspice.run(folder, "deck.spice", "\n".join(deck) + "\n")
+    simulated = ngspice.read_table(folder / "op.txt", [f"r_{key}" for key in resistors])
+    simulated.update(ngspice.read_table(folder / "ac.txt", [f"c_{key}" for key in capacitors]))
+    cell = DESIGN.cell("lna")
+    for key in resistors:
+        assert simulated[f"r_{key}"][0] == pytest.approx(cell[key]["resistance"], rel=0.01), key
+    for key in capacitors:
+        assert simulated[f"c_{key}"][0] == pytest.approx(cell[key]["capacitance"], rel=0.01, abs=0), key
+
+
 def test_written_files_match_render(tmp_path):
     paths = netlist.write(DESIGN, tmp_path)
     assert sorted(path.name for path in paths) == sorted(f"{cell.name}.spice" for cell in DESIGN.cells)
@@ -90,16 +271,18 @@ def test_written_files_match_render(tmp_path):
     (("fingers        = 40", "fingers        = 0"), "fingers = 0"),
     (('finger_width   = "5u"', 'finger_width   = "5q"'), "SPICE suffix"),
     (("segments       = 2", "segments       = 2\nbends          = 1"), "unknown key 'bends'"),
+    (('rf   = { resistance = "721",', 'rf   = { resistance = "721r",'), "SPICE suffix"),
+    (("m4   = {", "m5   = {"), "unknown instance 'm5'"),
 ])
 def test_garbled_spec_writes_nothing(tmp_path, capsys, edit, message):
     text = SPEC.read_text()
     assert edit[0] in text
     bad = tmp_path / "bad.toml"
     bad.write_text(text.replace(edit[0], edit[1]))
-    out = tmp_path / "out"
-    assert cli.main(["build", "--spec", str(bad), "--out", str(out)]) == 1
+    out, benches = tmp_path / "out", tmp_path / "benches"
+    assert cli.main(["build", "--spec", str(bad), "--out", str(out), "--benches", str(benches)]) == 1
     assert message in capsys.readouterr().err
-    assert not out.exists()
+    assert not out.exists() and not benches.exists()
 
 
 def test_unknown_cell_writes_nothing(tmp_path, capsys):

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# margins.py   saturation margin table of the margins bench
+# ==============================================================================
+
+import os
+import sys
+
+from copse.measure import MeasureError, margins
+
+HEADER = ("device", "VDS", "VDSAT", "DC", "deviation", "on peak", "verdict")
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set; run this from a signoff bench")
+    return value
+
+
+def main():
+    folder = _environment("SIGNOFF_DIR")
+    corner = _environment("SIGNOFF_CORNER")
+    found = margins.read(folder)
+
+    print(f"# saturation margins at {corner}, volts")
+    print("# {:<6} {:>7} {:>7} {:>7} {:>9} {:>8}  {}".format(*HEADER))
+    for item in found.devices.values():
+        print(f"# {item.device:<6} {item.vds:7.3f} {item.vdsat:7.3f} {item.dc:7.3f} "
+              f"{item.deviation:9.3f} {item.peak:8.3f}  {item.verdict}")
+    print(f"# two-tone peak at {found.power:g} dBm per tone: "
+          f"{1000 * found.swings['x']:.1f} mV at x, {1000 * found.swings['out']:.1f} mV at out")
+
+    lowest = margins.least(found.devices.values())
+    figures = {
+        "margin_min_v":  lowest.peak,
+        "margin_sink_v": found.devices[margins.SINK].peak,
+        "peak_x_v":      found.swings["x"],
+        "peak_out_v":    found.swings["out"],
+        "unmet_count":   sum(not item.met for item in found.devices.values()),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"post margins: {error}")

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# post.py   figures that ngspice cannot print, for signoff
+# ==============================================================================
+
+import os
+import sys
+
+from copse import spec as specs
+from copse.measure import MeasureError, post
+
+SPEC = "specs/uwb_rx.toml"
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set; run this from a signoff bench")
+    return value
+
+
+def main(bench):
+    design = specs.load(SPEC)
+    start, stop = design.sections["band"]["start"], design.sections["band"]["stop"]
+    sigma = design.sections["pulse"]["sigma"]
+    folder = _environment("SIGNOFF_DIR")
+
+    lines = []
+    if bench == "sp":
+        figures = post.sp(folder, start, stop)
+    elif bench == "noise":
+        figures = post.noise_figures(folder, start, stop, sigma, float(_environment("SIGNOFF_TEMP")))
+    elif bench == "ip3":
+        figures, lines = post.ip3(folder)
+    elif bench == "p1db":
+        figures, lines = post.p1db(folder)
+    else:
+        raise MeasureError(f"no post script for bench {bench!r}")
+
+    for line in lines:
+        print(f"# {line}")
+    for name, value in figures.items():
+        for number in value if isinstance(value, list) else [value]:
+            print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: post.py sp|noise|ip3|p1db")
+    try:
+        main(sys.argv[1])
+    except (MeasureError, specs.SpecError) as error:
+        sys.exit(f"post {sys.argv[1]}: {error}")
