@@ -8,7 +8,7 @@ SPEC     ?= specs/uwb_rx.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all venv cells extract test signoff clean
+.PHONY: all venv cells extract test signoff margins settle clean
 
 all: signoff
 
@@ -36,6 +36,19 @@ cells: venv
 
 extract: venv
 	$(PYTHON) -m copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2
+
+# ------------------------------------------------------------------------------
+# Schematic runs outside CI
+# ------------------------------------------------------------------------------
+# Saturation margins probe devices, so they run on the schematic only. The
+# settle and step of the two-tone bench are shown at ss_hot on the worst pair.
+
+margins: cells
+	signoff sim signoff/margins.toml margins --schematic
+
+settle: cells
+	signoff sim signoff/lna.toml ip3 --corner ss_hot --schematic --at settle=20n,40n,80n
+	signoff sim signoff/lna.toml ip3 --corner ss_hot --schematic --at tmax=1p,2p,4p
 
 # ------------------------------------------------------------------------------
 # Checks

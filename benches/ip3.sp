@@ -10,7 +10,7 @@ ip3 bench of the block lna
 * Record
 * ------------------------------------------------------------------------------
 * Tones sit on exact bins of the 10 ns record, 100 MHz apart. The settle and
-* the step were shown sufficient on the block (doc/benches.rst, Section 3).
+* the step were shown sufficient on the block (Core block and its benches, Section 3).
 
 .param settle = 40n
 .param tmax   = 4p

@@ -92,7 +92,7 @@ or the open item under which that test is still to come.
      - benches/op.sp prints idd_ma and the voltages of RFIN, OUT and IREF, and
        probes no device. Saturation margins come from benches/margins.sp, run
        only by ``signoff sim signoff/margins.toml margins --schematic``
-       (Benches, Section 5). Row idd on the extracted netlist waits for the
+       (Core block and its benches, Section 5). Row idd on the extracted netlist waits for the
        layout (lna:spec:idd).
    * - 8
      - A kept row lna:* lets a later DRC failure pass CI as OPEN.
@@ -189,7 +189,7 @@ topology study and stay with copse:study:topology.
      - A 4 ps maximum step, shown once to read IIP3 within 0.05 dB of 2 ps, and
        the faults budgeted with a whole drc, lvs and rc pass each.
      - The settle check (20, 40 and 80 ns) and the step check (1, 2 and 4 ps) at
-       ss_hot on the worst pair (Benches, Section 3): 40 ns agrees with 80 ns
+       ss_hot on the worst pair (Core block and its benches, Section 3): 40 ns agrees with 80 ns
        within 0.04 dB and 4 ps with 2 ps within 0.02 dB. The whole run on two
        cores is timed in the timing report, on the schematic; the extracted
        block is still to be timed.

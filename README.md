@@ -9,9 +9,10 @@ pulse, a doublet with sigma = 0.1592 ns over 0.8 to 2.8 GHz:
     NF_mfb = 10 log10( integral W(f) df / integral W(f)/F(f) df )
 
 The figure follows "Low-Noise Amplifier Design for Ultrawideband Radio", Section II-D.
-The first block is a 1.2 V cascoded common-source LNA with shunt resistive feedback,
-a shunt cap_cmim at the gate, a source-follower test output and mirror bias. Its
-series inductor is off-chip.
+The first block is a 1.2 V LNA with shunt resistive feedback, a shunt cap_cmim at
+the gate, a 50 ohm follower test output and mirror bias. Its first schematic is a
+current-reuse core (an NMOS input with a PMOS on the same current and an NMOS
+cascode) and a super source follower. Its series inductor is off-chip.
 
 ## 1 Set-up and use
 
@@ -45,7 +46,7 @@ The `copse` command reads files and writes files, so each step can be rerun alon
 
 | command | state | what it does |
 |---|---|---|
-| `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister) and `build/cells/CELL.gds` (tiler) from `specs/uwb_rx.toml` |
+| `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister), `build/cells/CELL.gds` of the central cells (tiler) and `build/benches/offchip.spice`, all from `specs/uwb_rx.toml` |
 | `copse verify` | built | runs `signoff run signoff/lna.toml` unchanged |
 | `copse extract` | built | device tables per corner in `build/extract/`, the model fit, four second-route checks and the induced gate noise decision |
 | `copse bound` | built | the optimum-network NF of eq. (24) over the pulse spectrum and over the band, its rho sweep and the optimum network |
@@ -66,24 +67,42 @@ through the tests. The tables it writes feed the bound:
 The datasheets in doc/ (device extraction, induced gate noise study,
 optimum-network bound, series-L shunt-C fit) hold their results.
 
-## 3 Cells
+## 3 Cells and block
 
-The block is tiled from central cells whose sizes are given in `specs/uwb_rx.toml`.
-The spec is checked before anything is written, so a garbled spec writes nothing.
+The block lna is the current-reuse core with a super source follower, written by
+the netlister from the sizes in `specs/uwb_rx.toml` (ports RFIN, OUT, IREF, VDD,
+VSS). It has a schematic and benches, and no layout yet. It is tiled later from
+central cells whose sizes are given in the same spec. The spec is checked before
+anything is written, so a garbled spec writes nothing.
 
 | cell | kind | ports | first size |
 |---|---|---|---|
+| lna | current-reuse core, super source follower | RFIN OUT IREF VDD VSS | the plan's starting point, 4.2 to 5.0 mA |
 | lna_m1 | unit-finger sg13_lv_nmos array, one dummy finger a side, ptap ring | D G S VSS | 40 fingers of 5 um, L = 0.13 um |
 | lna_cm | cap_cmim unit array | TOP BOT | 2 x 2 units of 5 x 5 um |
 | lna_rf | rppd string with bar 0, ptap ring | A B VSS | 2 segments of 2 x 1.4 um |
+
+The benches under `benches/` (op, sp, noise, ip3, p1db) are plain ngspice decks
+that signoff runs at every corner, with post scripts that call `copse.measure`.
+The off-chip network of every bench (La and its loss, DC blocks, pads, ports,
+IREF) comes from the spec's `[offchip]` table through `build/benches/offchip.spice`.
+Two schematic runs stay outside CI:
+
+| command | what it does |
+|---|---|
+| `make margins` | saturation margin of every device with the -35 dBm two-tone peak, at every corner |
+| `make settle` | the two-tone settle (20, 40, 80 ns) and step (1, 2, 4 ps) at ss_hot |
+
+The datasheet "Core block and its benches" holds the results.
 
 ## 4 Repository
 
 | path | contents |
 |---|---|
-| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction, the gate noise decision, pulses, the bound and the fit |
+| copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction, the gate noise decision, pulses, the bound, the fit and the measurement code (copse/measure) |
 | specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
-| signoff/ | lna.toml, the locked specification table and the open items |
+| benches/ | ngspice decks of the block and their post scripts |
+| signoff/ | lna.toml, margins.toml (schematic margins only), the locked specification table and the open items |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
 | doc/ | design review, timing and study reports |
 | benchmarks/ | timings that gate nothing, such as one eq. (24) evaluation against one ngspice run |
