@@ -30,11 +30,38 @@ a fresh clone with an empty HOME.
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
      - 758fc83
      - 47 s
+   * - ``taskset -c 0,1 signoff run signoff/lna.toml`` (after the build)
+     - 2878f23
+     - 74 s
+   * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+     - 176576c
+     - 108 s
 
 The CI job holds the virtual environment's install, the tests, the build of the
-three central cells and the whole sign-off run. Of the sign-off run at 4fa352d,
-DRC took 11 s and the planted fault 12 s. The tests at 758fc83 include the quick
-form of ``copse extract`` (three ngspice runs at one corner), the bound's and the
-fit's cases and the Fig. 1(b) deck in ngspice, and all 227 took 4.1 s. The full
-extraction does not run in CI. The block
-and its benches are not built yet, and they are timed again as they are added.
+three central cells and of the block's schematic, and the whole sign-off run. The
+full extraction does not run in CI.
+
+The steps of the sign-off run at 176576c, held to two cores, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - wall time
+   * - lvs and pex of the three central cells
+     - 2 s each
+   * - drc of the three central cells
+     - 10 s
+   * - spec: op, sp and noise at five corners, 30 mismatch samples of op and sp,
+       ip3 at five corners (three pairs at two levels, 12,500 points a run) and
+       p1db at tt, all on the schematic
+     - 60 s
+   * - faults: cmim_spacing, fingers_halved and reducer_min_max
+     - 17 s
+
+The tests at 176576c (383 of them, the benches on their stand-ins and the noise
+routes on the block included) took 7.8 s. One ip3 run at one corner takes about
+8 s on one core with the 40 ns settle. The block has no layout yet, so every bench
+runs on the schematic. The RC-extracted block, its DRC, LVS and extraction, and
+the faults that need a whole drc, lvs and rc pass are still to be timed, and the
+plan's budget of Section 7.4 stands until then.
