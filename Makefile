@@ -44,7 +44,7 @@ extract: venv
 # settle and step of the two-tone bench are shown at ss_hot on the worst pair.
 
 margins: cells
-	signoff sim signoff/margins.toml margins --schematic
+	signoff sim signoff/study.toml margins --schematic
 
 settle: cells
 	signoff sim signoff/lna.toml ip3 --corner ss_hot --schematic --at settle=20n,40n,80n

@@ -250,7 +250,7 @@ a sized block.
 
 The sign-off op bench probes no device, so saturation margins come from
 benches/margins.sp, run only on the schematic by ``signoff sim
-signoff/margins.toml margins --schematic``. It reads VDS and VDSAT of every
+signoff/study.toml margins --schematic``. It reads VDS and VDSAT of every
 device at the operating point and along the two-tone record of the worst pair at
 -35 dBm per tone, and benches/margins.py prints the least VDS - VDSAT on the
 peak. A device must stay above 0 V, and the sink xm4 above 0.1 V. The table

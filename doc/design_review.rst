@@ -91,7 +91,7 @@ or the open item under which that test is still to come.
        only. Saturation margins come from a schematic run.
      - benches/op.sp prints idd_ma and the voltages of RFIN, OUT and IREF, and
        probes no device. Saturation margins come from benches/margins.sp, run
-       only by ``signoff sim signoff/margins.toml margins --schematic``
+       only by ``signoff sim signoff/study.toml margins --schematic``
        (Core block and its benches, Section 5). Row idd on the extracted netlist waits for the
        layout (lna:spec:idd).
    * - 8

@@ -9,13 +9,13 @@ import re
 import numpy as np
 
 from copse import pulse
-from copse.measure import MeasureError, noise, records, reduce, sparams, twotone
+from copse.measure import MeasureError, contributions as elements, noise, records, reduce, sparams, twotone
 
 POINTS  = 4000
 KELVIN  = 273.15
 SPAN    = ("s11", "s21", "s12", "s22")
 WIDE    = (0.1e9, 10e9)
-STEPS   = re.compile(r"^(ip3|p1db)_(\d+)(?:_(\d+))?\.txt$")
+STEPS   = re.compile(r"^(ip3|p1db|split|contributions)_(\d+)(?:_(\d+))?\.txt$")
 
 
 # ------------------------------------------------------------------------------
@@ -161,3 +161,41 @@ def p1db(folder):
     outputs = [power for _, power in levels]
     lines = [f"{level:g} dBm in, {power:.2f} dBm out, gain {power - level:.2f} dB" for level, power in levels]
     return {"p1db_in_dbm": compression(inputs, outputs)}, lines
+
+
+# ------------------------------------------------------------------------------
+# Study benches
+# ------------------------------------------------------------------------------
+
+def split(folder):
+    """IIP3 of the whole, of the core from its output x, and of the stages after it."""
+    lines, wholes, cores = [], [], []
+    for path in _runs(folder, "split"):
+        table = records.read(path, ["time", "v(p2)", "v(xdut.x)", "f1", "f2", "pav", "span"])
+        f1, f2 = _constant(table, "f1", path), _constant(table, "f2", path)
+        level, length = _constant(table, "pav", path), _constant(table, "span", path)
+        start = table["time"][0]
+        whole = twotone.iip3_pair(level, twotone.two_tone(table["time"], table["v(p2)"], f1, f2,
+                                                          start, length, POINTS))[2]
+        core = twotone.iip3_pair(level, twotone.two_tone(table["time"], table["v(xdut.x)"], f1, f2,
+                                                         start, length, POINTS))[2]
+        stage = twotone.stage_intercept(whole, core)
+        wholes.append(whole)
+        cores.append(core)
+        after = "cancels part of the core's IM3" if stage is None else f"{stage:.2f} dBm"
+        lines.append(f"{f1 / 1e9:.2f}/{f2 / 1e9:.2f} GHz: IIP3 {whole:.2f} dBm, core alone {core:.2f} dBm, "
+                     f"stages after the core {after}")
+    return {"iip3_min_dbm": reduce.least(wholes), "iip3_core_min_dbm": reduce.least(cores)}, lines
+
+
+def contributions(folder, temperature_c):
+    """Each element's part of F - 1 at each frequency of the bench, largest first."""
+    figures, lines = {}, []
+    for path in _runs(folder, "contributions"):
+        frequency, _, shares = elements.read(path)
+        parts = elements.factors(shares, temperature_c)
+        figure = elements.noise_figure(parts)
+        figures[f"nf_{frequency / 1e6:.0f}mhz_db"] = figure
+        listed = ", ".join(f"{name} {value:.3f}" for name, value in parts.items() if value >= 0.005)
+        lines.append(f"{frequency / 1e9:.2f} GHz: NF {figure:.2f} dB, F - 1 = {sum(parts.values()):.3f}: {listed}")
+    return figures, lines

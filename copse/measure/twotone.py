@@ -2,6 +2,7 @@
 # twotone.py   two-tone IIP3 from a coherent FFT
 # ==============================================================================
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -107,3 +108,12 @@ def iip3_pair(input_dbm, result):
     first = float(intercept(input_dbm, result.tone1, result.product1))
     second = float(intercept(input_dbm, result.tone2, result.product2))
     return first, second, reduce.least([first, second])
+
+
+def stage_intercept(total_dbm, core_dbm):
+    """Input-referred IIP3 of the stages after the core, from the whole and the core,
+    with their IM3 adding in phase; None where the stages cancel part of it."""
+    inverse = 10 ** (-total_dbm / 10) - 10 ** (-core_dbm / 10)
+    if inverse <= 0:
+        return None
+    return -10 * math.log10(inverse)

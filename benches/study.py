@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# study.py   figures of the topology study's schematic benches
+# ==============================================================================
+
+import os
+import sys
+
+from copse.measure import MeasureError, post
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set; run this from a signoff bench")
+    return value
+
+
+def main(bench):
+    folder = _environment("SIGNOFF_DIR")
+    if bench == "split":
+        figures, lines = post.split(folder)
+    elif bench == "contributions":
+        figures, lines = post.contributions(folder, float(_environment("SIGNOFF_TEMP")))
+    else:
+        raise MeasureError(f"no study script for bench {bench!r}")
+
+    for line in lines:
+        print(f"# {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: study.py split|contributions")
+    try:
+        main(sys.argv[1])
+    except MeasureError as error:
+        sys.exit(f"study {sys.argv[1]}: {error}")

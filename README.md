@@ -102,7 +102,7 @@ The datasheet "Core block and its benches" holds the results.
 | copse/ | the package: spec loader, netlister and templates, tiler (copse/layout), device extraction, the gate noise decision, pulses, the bound, the fit and the measurement code (copse/measure) |
 | specs/uwb_rx.toml | design inputs and cell sizes; no limit is restated here |
 | benches/ | ngspice decks of the block and their post scripts |
-| signoff/ | lna.toml, margins.toml (schematic margins only), the locked specification table and the open items |
+| signoff/ | lna.toml, study.toml (schematic-only study benches), the locked specification table and the open items |
 | tests/ | pytest; cases/ for inputs written here, fixtures/ for files taken from elsewhere, faults/ for planted bugs |
 | doc/ | design review, timing and study reports |
 | benchmarks/ | timings that gate nothing, such as one eq. (24) evaluation against one ngspice run |
