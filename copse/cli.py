@@ -45,11 +45,9 @@ def build(arguments):
     folder = pathlib.Path(arguments.out)
 
     # netlists and the benches' off-chip values
-    offchip = pathlib.Path(arguments.benches) / "offchip.spice"
     written = netlist.write(design, folder, arguments.benches)
     for path in written:
-        if path.stem in names or path == offchip:
-            print(f"copse build: wrote {path}")
+        print(f"copse build: wrote {path}")
 
     # layouts of the central cells, as the block has none yet
     drawn = [name for name in names if design.cell(name).kind in specs.CELL_KINDS]

@@ -112,6 +112,7 @@ def _view(cell):
         devices = specs.BLOCK_KINDS[cell.kind]
         view["parts"] = {name: _part(f"cell {cell.name}.{name}", devices[name], values)
                          for name, values in cell.values.items()}
+        view["candidate"], view["name"] = cell.name, "lna"
         return view
     for key, value in cell.values.items():
         view[key] = units.spice(value) if isinstance(value, float) else value
@@ -146,9 +147,17 @@ def offchip(spec):
 
 
 def write(spec, folder, benches=None):
-    """Render every file first, then write, so that a failure writes nothing."""
+    """Render every file first, then write, so that a failure writes nothing.
+
+    Each candidate of the block goes to its own file in candidates/ beside the
+    folder, and the chosen one to lna.spice in the folder."""
     folder = pathlib.Path(folder)
-    texts = {folder / f"{cell.name}.spice": render(spec, cell) for cell in spec.cells}
+    candidates = folder.parent / "candidates"
+    texts = {}
+    for cell in spec.cells:
+        place = candidates if cell.kind in specs.BLOCK_KINDS else folder
+        texts[place / f"{cell.name}.spice"] = render(spec, cell)
+    texts[folder / "lna.spice"] = render(spec, spec.block)
     if benches is not None:
         texts[pathlib.Path(benches) / "offchip.spice"] = offchip(spec)
     for path, text in texts.items():

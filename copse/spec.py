@@ -23,6 +23,9 @@ class SpecError(Exception):
 # Each key maps to (type, least, greatest); a value type is a SPICE number.
 
 SECTIONS = {
+    "block": {
+        "lna":              ("name", None, None),
+    },
     "band": {
         "start":            ("value", 1e6, 100e9),
         "stop":             ("value", 1e6, 100e9),
@@ -152,7 +155,17 @@ class Spec:
     sections: dict
     cells: list = field(default_factory=list)
 
+    @property
+    def block(self):
+        """The candidate written as the block lna."""
+        return self.cell(self.sections["block"]["lna"])
+
+    def candidates(self):
+        return [cell for cell in self.cells if cell.kind in BLOCK_KINDS]
+
     def cell(self, name):
+        if name == "lna" and all(cell.name != name for cell in self.cells):
+            name = self.sections["block"]["lna"]
         for cell in self.cells:
             if cell.name == name:
                 return cell
@@ -170,6 +183,11 @@ def _on_grid(value, grid):
 
 def _check(where, key, raw, rule, errors):
     kind, least, greatest = rule
+
+    if kind == "name":
+        if not isinstance(raw, str) or not NAME.match(raw):
+            errors.append(f"{where}.{key} = {raw!r}: must name a cell")
+        return raw
 
     if kind == "choice":
         if raw not in least:
@@ -288,6 +306,10 @@ def check(data, path="<spec>"):
             if area < MIM_AREA * (1 - 1e-9):
                 errors.append(f"{where}: a unit of {area * 1e12:.5g} um2 is under the least MIM area of 1.3 um2")
         cells.append(Cell(name, kind, values))
+
+    chosen = sections.get("block", {}).get("lna")
+    if chosen is not None and not any(cell.name == chosen and cell.kind in BLOCK_KINDS for cell in cells):
+        errors.append(f"block.lna = {chosen!r}: names no candidate of the block ({', '.join(BLOCK_KINDS)})")
 
     if errors:
         raise SpecError("\n".join(errors))

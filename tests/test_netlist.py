@@ -62,7 +62,7 @@ def _parse(text):
 @pytest.mark.parametrize("cell", DESIGN.cells, ids=lambda cell: cell.name)
 def test_ports_and_no_multiplier(cell):
     name, ports, devices = _parse(netlist.render(DESIGN, cell))
-    assert name == cell.name
+    assert name == ("lna" if cell.kind in specs.BLOCK_KINDS else cell.name)
     assert tuple(ports) == netlist.PORTS[cell.kind]
     assert devices
     for device in devices:
@@ -185,8 +185,8 @@ def test_undrawable_rppd_writes_nothing(tmp_path, capsys):
     out, benches = tmp_path / "out", tmp_path / "benches"
     assert cli.main(["build", "--spec", str(bad), "--out", str(out), "--benches", str(benches),
                      "--no-layout"]) == 1
-    assert "cell lna.rd: 121 ohm at 500n needs an rppd" in capsys.readouterr().err
-    assert not out.exists() and not benches.exists()
+    assert "cell lna_ssf.rd: 121 ohm at 500n needs an rppd" in capsys.readouterr().err
+    assert not out.exists() and not benches.exists() and not (tmp_path / "candidates").exists()
 
 
 # ------------------------------------------------------------------------------
@@ -260,10 +260,14 @@ def test_passives_simulate_to_the_spec(tmp_path):
 
 
 def test_written_files_match_render(tmp_path):
-    paths = netlist.write(DESIGN, tmp_path)
-    assert sorted(path.name for path in paths) == sorted(f"{cell.name}.spice" for cell in DESIGN.cells)
-    for cell in DESIGN.cells:
-        assert (tmp_path / f"{cell.name}.spice").read_text() == netlist.render(DESIGN, cell)
+    folder = tmp_path / "cells"
+    paths = netlist.write(DESIGN, folder)
+    expected = [folder / f"{cell.name}.spice" for cell in DESIGN.cells if cell not in DESIGN.candidates()]
+    expected += [tmp_path / "candidates" / f"{cell.name}.spice" for cell in DESIGN.candidates()]
+    assert sorted(paths) == sorted(expected + [folder / "lna.spice"])
+    for path in expected:
+        assert path.read_text() == netlist.render(DESIGN, DESIGN.cell(path.stem))
+    assert (folder / "lna.spice").read_text() == netlist.render(DESIGN, DESIGN.block)
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -1,4 +1,4 @@
-* {{ cell.name }}   current-reuse LNA core with a super source follower
+* {{ cell.name }}   current-reuse LNA core with a super source follower, candidate {{ cell.candidate }}
 * written by copse build from {{ source }}
 {#- One line per kit device, or per equal unit of a split cap_cmim. -#}
 {%- macro place(name) %}

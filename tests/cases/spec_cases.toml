@@ -246,115 +246,140 @@ error = ""
 # ------------------------------------------------------------------------------
 
 [[case]]
-place  = "cell lna"
+place  = "cell lna_ssf"
 key    = "m3"
 remove = true
-error  = "cell lna: missing instance 'm3' (nmos)"
+error  = "cell lna_ssf: missing instance 'm3' (nmos)"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m5"
 value = { fingers = 25, finger_width = "5u", length = "0.3u" }
-error = "cell lna: unknown instance 'm5'"
+error = "cell lna_ssf: unknown instance 'm5'"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = 38
-error = "cell lna.m1 = 38: must be a table of fingers, finger_width, length"
+error = "cell lna_ssf.m1 = 38: must be a table of fingers, finger_width, length"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = { fingers = 38, finger_width = "5u", length = "0.165u", model = "sg13_lv_nmos" }
-error = "cell lna.m1: unknown key 'model'"
+error = "cell lna_ssf.m1: unknown key 'model'"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = { fingers = 38, finger_width = "5u" }
-error = "cell lna.m1: missing key 'length'"
+error = "cell lna_ssf.m1: missing key 'length'"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = { fingers = 0, finger_width = "5u", length = "0.165u" }
-error = "cell lna.m1.fingers = 0: must lie from 1 to 1000"
+error = "cell lna_ssf.m1.fingers = 0: must lie from 1 to 1000"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = { fingers = 1, finger_width = "5u", length = "0.165u" }
 error = ""
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = { fingers = 37, finger_width = "5u", length = "0.165u" }
 error = ""
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "mp"
 value = { fingers = 1000, finger_width = "5u", length = "0.165u" }
 error = ""
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "mp"
 value = { fingers = 1001, finger_width = "5u", length = "0.165u" }
-error = "cell lna.mp.fingers = 1001: must lie from 1 to 1000"
+error = "cell lna_ssf.mp.fingers = 1001: must lie from 1 to 1000"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m1"
 value = { fingers = 38, finger_width = "5u", length = "0.1625u" }
-error = "cell lna.m1.length = '0.1625u': must lie on the 5 nm grid"
+error = "cell lna_ssf.m1.length = '0.1625u': must lie on the 5 nm grid"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "mp0"
 value = { fingers = 1, finger_width = "0.295u", length = "0.165u" }
 error = "a finger under 0.3 um must be a multiple of 10 nm"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "m4"
 value = { fingers = 25, finger_width = "5u", length = "0.125u" }
-error = "cell lna.m4.length = '0.125u': must lie from 130n to 10u"
+error = "cell lna_ssf.m4.length = '0.125u': must lie from 130n to 10u"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "rf"
 value = { resistance = "0", width = "2u" }
-error = "cell lna.rf.resistance = '0': must lie from 10 to 500k"
+error = "cell lna_ssf.rf.resistance = '0': must lie from 10 to 500k"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "rf"
 value = { resistance = "721", width = "2.002u" }
-error = "cell lna.rf.width = '2.002u': must lie on the 5 nm grid"
+error = "cell lna_ssf.rf.width = '2.002u': must lie on the 5 nm grid"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "rf"
 value = { resistance = "721 ohm", width = "2u" }
-error = "cell lna.rf.resistance: '721 ohm' is not a number with a SPICE suffix"
+error = "cell lna_ssf.rf.resistance: '721 ohm' is not a number with a SPICE suffix"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "cm"
 value = { capacitance = "-121f" }
-error = "cell lna.cm.capacitance = '-121f': must lie from 5f to 50p"
+error = "cell lna_ssf.cm.capacitance = '-121f': must lie from 5f to 50p"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "cm"
 value = { capacitance = "121" }
-error = "cell lna.cm.capacitance = '121': must lie from 5f to 50p"
+error = "cell lna_ssf.cm.capacitance = '121': must lie from 5f to 50p"
 
 [[case]]
-place = "cell lna"
+place = "cell lna_ssf"
 key   = "kind"
 value = "current_reuse"
 error = "kind 'current_reuse' is not one of nmos_array, cmim_array, rppd_string, current_reuse_ssf"
+
+# the chosen candidate
+[[case]]
+place = "block"
+key   = "lna"
+value = "lna_nokit"
+error = "block.lna = 'lna_nokit': names no candidate"
+
+[[case]]
+place = "block"
+key   = "lna"
+value = "lna_m1"
+error = "block.lna = 'lna_m1': names no candidate"
+
+[[case]]
+place = "block"
+key   = "lna"
+value = "Lna"
+error = "must name a cell"
+
+[[case]]
+place  = "block"
+key    = "lna"
+remove = true
+error  = "block: missing key 'lna'"
