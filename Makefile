@@ -8,7 +8,7 @@ SPEC     ?= specs/uwb_rx.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all venv cells extract test signoff margins settle clean
+.PHONY: all venv cells extract test signoff margins settle study clean
 
 all: signoff
 
@@ -45,6 +45,23 @@ extract: venv
 
 margins: cells
 	signoff sim signoff/study.toml margins --schematic
+
+# Every bench of a candidate at the five corners and the three crossings
+# (slow-cold at 1.08 V, fast-hot at 1.08 V and at 1.32 V). A missed row makes
+# signoff sim exit 1, so each call runs whatever the one before it reported.
+CANDIDATE ?= lna_ssf
+JOBS      ?= 4
+NETLIST   := -D netlist=build/candidates/$(CANDIDATE).spice
+CROSSINGS := "--corner ss_hot --at temp=-40" "--corner ff_cold --at temp=85 --at vdd=1.08" "--corner ff_cold --at temp=85"
+
+study: cells
+	mkdir -p build/study
+	{ signoff sim signoff/lna.toml op sp noise ip3 --schematic -j $(JOBS) $(NETLIST); \
+	  signoff sim signoff/study.toml margins contributions split gains --schematic --samples 0 -j $(JOBS) $(NETLIST); \
+	  for crossing in $(CROSSINGS); do \
+	    signoff sim signoff/study.toml op sp noise ip3 margins contributions split gains \
+	      --schematic --samples 0 -j $(JOBS) $(NETLIST) $$crossing; \
+	  done; } 2>&1 | tee build/study/$(CANDIDATE).txt
 
 settle: cells
 	signoff sim signoff/lna.toml ip3 --corner ss_hot --schematic --at settle=20n,40n,80n
