@@ -47,21 +47,24 @@ margins: cells
 	signoff sim signoff/study.toml margins --schematic
 
 # Every bench of a candidate at the five corners and the three crossings
-# (slow-cold at 1.08 V, fast-hot at 1.08 V and at 1.32 V). A missed row makes
-# signoff sim exit 1, so each call runs whatever the one before it reported.
+# (slow-cold at 1.08 V, fast-hot at 1.08 V and at 1.32 V). The candidate is
+# written as lna for the runs and the spec's choice is written back after. A
+# missed row makes signoff sim exit 1, so each call runs whatever the one
+# before it reported.
 CANDIDATE ?= lna_ssf
 JOBS      ?= 4
-NETLIST   := -D netlist=build/candidates/$(CANDIDATE).spice
 CROSSINGS := "--corner ss_hot --at temp=-40" "--corner ff_cold --at temp=85 --at vdd=1.08" "--corner ff_cold --at temp=85"
 
-study: cells
+study: venv
 	mkdir -p build/study
-	{ signoff sim signoff/lna.toml op sp noise ip3 --schematic -j $(JOBS) $(NETLIST); \
-	  signoff sim signoff/study.toml margins contributions split gains --schematic --samples 0 -j $(JOBS) $(NETLIST); \
+	$(PYTHON) -m copse build --spec $(SPEC) --no-layout --block $(CANDIDATE)
+	{ signoff sim signoff/lna.toml op sp noise ip3 --schematic -j $(JOBS); \
+	  signoff sim signoff/study.toml margins contributions split gains --schematic --samples 0 -j $(JOBS); \
 	  for crossing in $(CROSSINGS); do \
 	    signoff sim signoff/study.toml op sp noise ip3 margins contributions split gains \
-	      --schematic --samples 0 -j $(JOBS) $(NETLIST) $$crossing; \
+	      --schematic --samples 0 -j $(JOBS) $$crossing; \
 	  done; } 2>&1 | tee build/study/$(CANDIDATE).txt
+	$(PYTHON) -m copse build --spec $(SPEC) --no-layout
 
 settle: cells
 	signoff sim signoff/lna.toml ip3 --corner ss_hot --schematic --at settle=20n,40n,80n

@@ -25,7 +25,8 @@ def _environment(name):
 def main():
     folder = _environment("SIGNOFF_DIR")
     corner = _environment("SIGNOFF_CORNER")
-    found = margins.read(folder)
+    probes = pathlib.Path(__file__).resolve().parent.parent / "build" / "benches" / "probes.spice"
+    found = margins.read(folder, margins.devices(probes))
 
     print(f"# saturation margins at {corner}, volts")
     print("# {:<6} {:>7} {:>7} {:>7} {:>9} {:>8}  {}".format(*HEADER))

@@ -50,10 +50,11 @@ rl    p2   0     {rport}
 set wr_vecnames
 set wr_singlescale
 
-* Devices are probed by name, which only a schematic run keeps. PSP gives a
-* PMOS its VDS and VDSAT with the signs of an NMOS, so both read positive.
-set nmos = ( xm1 xm2 xmn0 xmn1 xmcd xm3r xm3 xm4 )
-set pmos = ( xmp xmp0 xmp1 xmpr )
+* Devices are probed by name, which only a schematic run keeps. signoff
+* inlines here the block's lists of transistors, written by copse build. PSP
+* gives a PMOS its VDS and VDSAT with the signs of an NMOS, so both read
+* positive.
+.include $ROOT/build/benches/probes.spice
 
 * operating point
 op

@@ -45,7 +45,7 @@ def build(arguments):
     folder = pathlib.Path(arguments.out)
 
     # netlists and the benches' off-chip values
-    written = netlist.write(design, folder, arguments.benches)
+    written = netlist.write(design, folder, arguments.benches, arguments.block)
     for path in written:
         print(f"copse build: wrote {path}")
 
@@ -99,6 +99,7 @@ def main(argv=None):
     command.add_argument("--out", default="build/cells")
     command.add_argument("--benches", default="build/benches", help="folder of the benches' off-chip values")
     command.add_argument("--no-layout", action="store_true", help="write the netlists only")
+    command.add_argument("--block", help="candidate written as lna (default: the spec's block.lna)")
     command.add_argument("cells", nargs="*", help="cells to build (default: every cell)")
     command.set_defaults(run=build)
 

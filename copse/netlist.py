@@ -16,7 +16,8 @@ PORTS = {
     "nmos_array":        ("D", "G", "S", "VSS"),
     "cmim_array":        ("TOP", "BOT"),
     "rppd_string":       ("A", "B", "VSS"),
-    "current_reuse_ssf": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_ssf":       ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_push_pull": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
 }
 
 MODELS = {
@@ -146,7 +147,17 @@ def offchip(spec):
     return f"* off-chip network of the benches, written by copse build from {spec.path}\n.param {line}\n"
 
 
-def write(spec, folder, benches=None):
+def probes(spec, cell):
+    """ngspice lists of the block's transistors, for the margins bench."""
+    devices = specs.BLOCK_KINDS[cell.kind]
+    lines = [f"* transistors of {cell.name}, written by copse build from {spec.path}"]
+    for kind in ("nmos", "pmos"):
+        names = " ".join(f"x{name}" for name, device in devices.items() if device == kind)
+        lines.append(f"set {kind} = ( {names} )")
+    return "\n".join(lines) + "\n"
+
+
+def write(spec, folder, benches=None, block=None):
     """Render every file first, then write, so that a failure writes nothing.
 
     Each candidate of the block goes to its own file in candidates/ beside the
@@ -157,9 +168,13 @@ def write(spec, folder, benches=None):
     for cell in spec.cells:
         place = candidates if cell.kind in specs.BLOCK_KINDS else folder
         texts[place / f"{cell.name}.spice"] = render(spec, cell)
-    texts[folder / "lna.spice"] = render(spec, spec.block)
+    chosen = spec.block if block is None else spec.cell(block)
+    if chosen.kind not in specs.BLOCK_KINDS:
+        raise specs.SpecError(f"{chosen.name} is not a candidate of the block")
+    texts[folder / "lna.spice"] = render(spec, chosen)
     if benches is not None:
         texts[pathlib.Path(benches) / "offchip.spice"] = offchip(spec)
+        texts[pathlib.Path(benches) / "probes.spice"] = probes(spec, chosen)
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

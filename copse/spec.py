@@ -96,26 +96,31 @@ DEVICES = {
     },
 }
 
-BLOCK_KINDS = {
+# Every candidate of the block shares the current-reuse core and its bias
+CORE = {
+    # core
+    "m1":   "nmos",
+    "m2":   "nmos",
+    "mp":   "pmos",
+    "cp":   "cmim",
+    "rbp":  "rppd",
+    "cm":   "cmim",
+    "rf":   "rppd",
+    "rg":   "rppd",
+    # reference
+    "mn0":  "nmos",
+    "mn1":  "nmos",
+    "mp0":  "pmos",
+    "mp1":  "pmos",
+    # cascode gate
+    "rc":   "rppd",
+    "mcd":  "nmos",
+    "cvc":  "cmim",
+}
+
+# The output stage of each candidate
+STAGES = {
     "current_reuse_ssf": {
-        # core
-        "m1":   "nmos",
-        "m2":   "nmos",
-        "mp":   "pmos",
-        "cp":   "cmim",
-        "rbp":  "rppd",
-        "cm":   "cmim",
-        "rf":   "rppd",
-        "rg":   "rppd",
-        # reference
-        "mn0":  "nmos",
-        "mn1":  "nmos",
-        "mp0":  "pmos",
-        "mp1":  "pmos",
-        # cascode gate
-        "rc":   "rppd",
-        "mcd":  "nmos",
-        "cvc":  "cmim",
         # follower replica
         "mpr":  "pmos",
         "m3r":  "nmos",
@@ -129,7 +134,29 @@ BLOCK_KINDS = {
         "r4":   "rppd",
         "m4":   "nmos",
     },
+    "current_reuse_push_pull": {
+        # pull-up follower
+        "c3":   "cmim",
+        "r3":   "rppd",
+        "m3":   "nmos",
+        "rdn":  "rppd",
+        # pull-down follower
+        "c3p":  "cmim",
+        "r3p":  "rppd",
+        "m3p":  "pmos",
+        "rdp":  "rppd",
+        "co":   "cmim",
+        # sink and source
+        "c4":   "cmim",
+        "r4":   "rppd",
+        "m4":   "nmos",
+        "c5":   "cmim",
+        "r5":   "rppd",
+        "m5":   "pmos",
+    },
 }
+
+BLOCK_KINDS = {kind: {**CORE, **stage} for kind, stage in STAGES.items()}
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 

@@ -76,3 +76,28 @@ def test_tt_vds_agrees_with_the_node_voltages():
 def test_bad_record_fails(name, message):
     with pytest.raises(MeasureError, match=message):
         margins.evaluate(OPERATING, CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Lists of transistors from copse build
+# ------------------------------------------------------------------------------
+
+def test_devices_from_the_lists(tmp_path):
+    path = tmp_path / "probes.spice"
+    path.write_text("* transistors\nset nmos = ( xm1 xm4 )\nset pmos = ( xmp )\n")
+    assert margins.devices(path) == ("xm1", "xm4", "xmp")
+
+
+@pytest.mark.parametrize("text", ["set nmos = ( xm1 xm4\nset pmos = ( xmp )\n",
+                                  "set nmos = ( xm1 )\n",
+                                  ""])
+def test_garbled_lists_fail(tmp_path, text):
+    path = tmp_path / "probes.spice"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        margins.devices(path)
+
+
+def test_missing_lists_fail(tmp_path):
+    with pytest.raises(MeasureError, match="run copse build"):
+        margins.devices(tmp_path / "probes.spice")

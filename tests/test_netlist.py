@@ -276,7 +276,7 @@ def test_written_files_match_render(tmp_path):
     (('finger_width   = "5u"', 'finger_width   = "5q"'), "SPICE suffix"),
     (("segments       = 2", "segments       = 2\nbends          = 1"), "unknown key 'bends'"),
     (('rf   = { resistance = "721",', 'rf   = { resistance = "721r",'), "SPICE suffix"),
-    (("m4   = {", "m5   = {"), "unknown instance 'm5'"),
+    (("m4   = { fingers = 25", "m9   = { fingers = 25"), "unknown instance 'm9'"),
 ])
 def test_garbled_spec_writes_nothing(tmp_path, capsys, edit, message):
     text = SPEC.read_text()
@@ -295,3 +295,32 @@ def test_unknown_cell_writes_nothing(tmp_path, capsys):
     assert "no cell named 'lna_nothing'" in capsys.readouterr().err
     assert not out.exists()
 
+
+
+# ------------------------------------------------------------------------------
+# Candidates of the block
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", DESIGN.candidates(), ids=lambda cell: cell.name)
+def test_probes_name_every_transistor(cell):
+    lines = netlist.probes(DESIGN, cell).splitlines()
+    assert lines[0].startswith("*")
+    named = {word for line in lines[1:] for word in line.split()[4:-1]}
+    _, _, devices = _parse(netlist.render(DESIGN, cell))
+    transistors = {device[0].lower() for device in devices if device[2].startswith("sg13_lv_")}
+    assert named == transistors
+
+
+def test_block_option_writes_another_candidate(tmp_path):
+    out, benches = tmp_path / "cells", tmp_path / "benches"
+    assert cli.main(["build", "--spec", str(SPEC), "--out", str(out), "--benches", str(benches),
+                     "--no-layout", "--block", "lna_pushpull"]) == 0
+    assert (out / "lna.spice").read_text() == netlist.render(DESIGN, DESIGN.cell("lna_pushpull"))
+    assert "xm3p" in (benches / "probes.spice").read_text()
+
+
+def test_block_option_refuses_a_central_cell(tmp_path, capsys):
+    out = tmp_path / "cells"
+    assert cli.main(["build", "--spec", str(SPEC), "--out", str(out), "--no-layout", "--block", "lna_m1"]) == 1
+    assert "not a candidate" in capsys.readouterr().err
+    assert not out.exists()

@@ -44,7 +44,7 @@ def _name(case):
 def test_shipped_spec_loads():
     design = specs.load(SPEC)
     assert design.kit == "ihp-sg13g2"
-    assert [cell.name for cell in design.cells] == ["lna_m1", "lna_cm", "lna_rf", "lna_ssf"]
+    assert [cell.name for cell in design.cells] == ["lna_m1", "lna_cm", "lna_rf", "lna_ssf", "lna_pushpull"]
     assert design.block.name == "lna_ssf"
     assert design.sections["band"]["start"] == pytest.approx(0.8e9)
     assert design.cell("lna_m1")["finger_width"] == pytest.approx(5e-6)

@@ -118,6 +118,25 @@ def evaluate(operating, record, devices=DEVICES):
     return Margins(found, swings, float(power[0]))
 
 
+def devices(path):
+    """The transistors named by the lists that copse build writes for the bench."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no lists of transistors; run copse build")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) < 5 or words[0] != "set" or words[1] not in ("nmos", "pmos") or words[2] != "=" \
+                or words[3] != "(" or words[-1] != ")":
+            raise MeasureError(f"{path}:{number}: not a list of transistors: {line.strip()[:60]}")
+        found[words[1]] = words[4:-1]
+    if set(found) != {"nmos", "pmos"} or not found["nmos"]:
+        raise MeasureError(f"{path}: needs a list of nmos and one of pmos")
+    return tuple(found["nmos"] + found["pmos"])
+
+
 def read(folder, devices=DEVICES):
     folder = pathlib.Path(folder)
     return evaluate(folder / OPERATING, folder / RECORD, devices)
