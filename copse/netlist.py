@@ -17,6 +17,7 @@ PORTS = {
     "cmim_array":        ("TOP", "BOT"),
     "rppd_string":       ("A", "B", "VSS"),
     "current_reuse_ssf":       ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_class_a":   ("RFIN", "OUT", "IREF", "VDD", "VSS"),
     "current_reuse_push_pull": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
 }
 
@@ -110,10 +111,10 @@ def _part(where, device, values):
 def _view(cell):
     view = {"name": cell.name}
     if cell.kind in specs.BLOCK_KINDS:
-        devices = specs.BLOCK_KINDS[cell.kind]
+        devices = specs.instances(cell.kind, cell.core)
         view["parts"] = {name: _part(f"cell {cell.name}.{name}", devices[name], values)
                          for name, values in cell.values.items()}
-        view["candidate"], view["name"] = cell.name, "lna"
+        view["candidate"], view["name"], view["core"] = cell.name, "lna", cell.core
         return view
     for key, value in cell.values.items():
         view[key] = units.spice(value) if isinstance(value, float) else value
@@ -149,7 +150,7 @@ def offchip(spec):
 
 def probes(spec, cell):
     """ngspice lists of the block's transistors, for the margins bench."""
-    devices = specs.BLOCK_KINDS[cell.kind]
+    devices = specs.instances(cell.kind, cell.core)
     lines = [f"* transistors of {cell.name}, written by copse build from {spec.path}"]
     for kind in ("nmos", "pmos"):
         names = " ".join(f"x{name}" for name, device in devices.items() if device == kind)

@@ -96,8 +96,10 @@ DEVICES = {
     },
 }
 
-# Every candidate of the block shares the current-reuse core and its bias
-CORE = {
+# The current-reuse core and its bias, as first simulated and with the bias
+# that tracks the core's own level
+CORES = {}
+CORES["first"] = {
     # core
     "m1":   "nmos",
     "m2":   "nmos",
@@ -117,6 +119,31 @@ CORE = {
     "mcd":  "nmos",
     "cvc":  "cmim",
 }
+CORES["tracking"] = {
+    # core
+    "m1":   "nmos",
+    "m2":   "nmos",
+    "mp":   "pmos",
+    "cp":   "cmim",
+    "rbp":  "rppd",
+    "cm":   "cmim",
+    "rf":   "rppd",
+    "rg":   "rppd",
+    # reference
+    "mn0":  "nmos",
+    "mn1":  "nmos",
+    "mp0":  "pmos",
+    "mn2":  "nmos",
+    "mq0":  "pmos",
+    # cascode gate from a tap of x and a VGS2 replica
+    "mp1":  "pmos",
+    "m2r":  "nmos",
+    "mn3":  "nmos",
+    "rv1":  "rppd",
+    "rv2":  "rppd",
+    "rc":   "rppd",
+    "cvc":  "cmim",
+}
 
 # The output stage of each candidate
 STAGES = {
@@ -132,6 +159,19 @@ STAGES = {
         "rd":   "rppd",
         "c4":   "cmim",
         "r4":   "rppd",
+        "m4":   "nmos",
+    },
+    "current_reuse_class_a": {
+        # follower replica
+        "mpr":  "pmos",
+        "m3r":  "nmos",
+        "rr":   "rppd",
+        # follower and sink
+        "c3":   "cmim",
+        "r3":   "rppd",
+        "m3":   "nmos",
+        "r4":   "rppd",
+        "c4":   "cmim",
         "m4":   "nmos",
     },
     "current_reuse_push_pull": {
@@ -156,7 +196,12 @@ STAGES = {
     },
 }
 
-BLOCK_KINDS = {kind: {**CORE, **stage} for kind, stage in STAGES.items()}
+BLOCK_KINDS = tuple(STAGES)
+
+
+def instances(kind, core):
+    """Every instance of a candidate and its device."""
+    return {**CORES[core], **STAGES[kind]}
 
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -170,6 +215,7 @@ class Cell:
     name: str
     kind: str
     values: dict
+    core: str = ""
 
     def __getitem__(self, key):
         return self.values[key]
@@ -322,7 +368,11 @@ def check(data, path="<spec>"):
         kind = entry.get("kind")
         body = {key: value for key, value in entry.items() if key not in ("name", "kind")}
         if kind in BLOCK_KINDS:
-            cells.append(Cell(name, kind, _instances(where, body, BLOCK_KINDS[kind], errors)))
+            core = body.pop("core", None)
+            if core not in CORES:
+                errors.append(f"{where}: core {core!r} is not one of {', '.join(CORES)}")
+                continue
+            cells.append(Cell(name, kind, _instances(where, body, instances(kind, core), errors), core))
             continue
         if kind not in CELL_KINDS:
             errors.append(f"{where}: kind {kind!r} is not one of {', '.join([*CELL_KINDS, *BLOCK_KINDS])}")

@@ -1,11 +1,11 @@
 * {{ cell.name }}   current-reuse LNA core with a super source follower, candidate {{ cell.candidate }}
 * written by copse build from {{ source }}
-{%- from "lna_core.spice.j2" import place, core with context %}
+{%- from "lna_core.spice.j2" import place, core, source_bias with context %}
 .subckt {{ cell.name }} RFIN OUT IREF VDD VSS
 {{ core() }}
 
 * follower replica
-{{- place("mpr", "b3",   "pb",   "VDD",  "VDD") }}
+{{- place("mpr", "b3",   source_bias(), "VDD",  "VDD") }}
 {{- place("m3r", "b3",   "b3",   "s3r",  "VSS") }}
 {{- place("rr",  "s3r",  "VSS",  "VSS") }}
 

@@ -383,3 +383,22 @@ place  = "block"
 key    = "lna"
 remove = true
 error  = "block: missing key 'lna'"
+
+# the core of a candidate
+[[case]]
+place  = "cell lna_ssf"
+key    = "core"
+value  = "nokit"
+error  = "cell lna_ssf: core 'nokit' is not one of first, tracking"
+
+[[case]]
+place  = "cell lna_ssf"
+key    = "core"
+remove = true
+error  = "cell lna_ssf: core None is not one of first, tracking"
+
+[[case]]
+place  = "cell lna_classa"
+key    = "core"
+value  = "first"
+error  = "cell lna_classa: missing instance 'mcd' (nmos)"
