@@ -25,15 +25,19 @@ or the open item under which that test is still to come.
      - blocker
      - M3's gate is AC-coupled through a cap_cmim and biased from the mirror. The
        V(d2) budget counts every VDS,sat and the swing at the ip3 level.
-     - Headroom tables of the topology study at ss_hot and the slow-cold crossing
-       (open item copse:study:topology).
+     - Every candidate's follower gate is AC-coupled from x. The margins bench
+       reads every VDS - VDSAT on the -35 dBm peak at ss_hot and slow-cold
+       (Topology study, Sections 3.5 and 4).
    * - 2
      - The follower loses 4.8 to 6.4 dB and about 330 fF at the cascode drain caps
        the core gain near 15.7 dB at 2.8 GHz, so S21 is near 9.3 dB.
      - blocker
      - S21 budget at the real currents with the 1 dB margin inside the sum and a
        gain-bandwidth line at 2.8 GHz.
-     - S21 table of the topology study (open item copse:study:topology).
+     - The S21 budget of each candidate from the gains bench at ss_hot and the
+       three crossings, with the 2.8 GHz line of the core (Topology study,
+       Section 3.1). No candidate closes it with the IDD row held at fast-hot
+       1.32 V (copse:study:topology).
    * - 3
      - NF_mfb of 3.8 and 4.3 dB at 85 C become 4.36 and 4.90 dB once referred to
        290 K.
@@ -168,10 +172,10 @@ closed for copse bound and copse fit.
 3 Review of the revised plan
 ============================
 
-Of the findings on the revised plan, the one below concerns the benches and CI,
-and is closed here. The others (the current-reuse core's headroom, the sink
-margin, IDD at fast and hot, and the margins of the sweep points) belong to the
-topology study and stay with copse:study:topology.
+The revised plan, with the current-reuse core, was reviewed by working its
+starting points at the corners and at the crossings that the ranges allow. The
+findings and the runs that now cover them are listed below. The figures are
+those of the Topology study unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +186,40 @@ topology study and stay with copse:study:topology.
      - severity
      - fix
      - covered by
+   * - 13
+     - ff, 85 C at 1.08 or 1.32 V: with RF carrying the DC, x sits at VGS1 and
+       M1 and M2 keep 0.06 to 0.09 V against a two-tone peak of 71 to 159 mV.
+     - blocker
+     - x is held near 1.5 VGS1 by a divider or a DC-blocked RF, and fast-hot at
+       1.08 V is a crossing.
+     - Every candidate holds x at 1.34 VGS1 by the RF and RG divider. The
+       margins bench at fast-hot 1.08 V gives xm1 and xm2 0.02 to 0.05 V on the
+       peak on the tracking core, and xm2 misses on the first core (Section 3.5).
+   * - 14
+     - ss_hot and slow-cold, 0.90/1.00 GHz: the super source follower's sink has
+       0.03 to 0.07 V above VDS,sat against a peak of 56 to 89 mV at OUT.
+     - major
+     - The peak is a line of every headroom table and the sink keeps 0.1 V with
+       it at slow-cold.
+     - The margins bench with the sink's own 0.1 V limit: met by lna_classa and
+       lna_pushpull, missed by lna_ssf (-0.027 V) and lna_ssf_tracking (0.064 V)
+       at slow-cold.
+   * - 15
+     - ff, 85 C, 1.32 V: the IIP3-sized points draw up to 4.98 mA and a
+       mirror-fed branch rises 14 % from -40 to 85 C.
+     - major
+     - Fast-hot at 1.32 V is a crossing and the 0.3 mA reserve holds there.
+     - op at fast-hot 1.32 V: 4.69 and 4.70 mA on the tracking core, 5.30 mA on
+       lna_ssf and 4.80 mA on lna_pushpull. The current spread of Section 3.2 is
+       the binding constraint of every candidate.
+   * - 16
+     - ss_hot after rc extraction: the sweep points' margins (0.35 dB S21,
+       0.32 dB NF_mfb, 1.27 dB S11, 0.02 mA IDD) are under the allowances.
+     - major
+     - The extraction deltas go into the sizing schematic and the margins are
+       hard constraints.
+     - The margins are the targets of every table of the Topology study. The
+       extraction deltas are not yet in any schematic (copse:study:topology).
    * - 17
      - A whole signoff run on 2 cores with a 40 ns two-tone settle at 2 ps, 30
        runs of 25,000 points at about 7 ms, takes about 77 minutes.
@@ -189,7 +227,47 @@ topology study and stay with copse:study:topology.
      - A 4 ps maximum step, shown once to read IIP3 within 0.05 dB of 2 ps, and
        the faults budgeted with a whole drc, lvs and rc pass each.
      - The settle check (20, 40 and 80 ns) and the step check (1, 2 and 4 ps) at
-       ss_hot on the worst pair (Core block and its benches, Section 3): 40 ns agrees with 80 ns
-       within 0.04 dB and 4 ps with 2 ps within 0.02 dB. The whole run on two
-       cores is timed in the timing report, on the schematic; the extracted
-       block is still to be timed.
+       ss_hot on the worst pair (Core block and its benches, Section 3): 40 ns
+       agrees with 80 ns within 0.04 dB and 4 ps with 2 ps within 0.02 dB. The
+       whole run on two cores is timed in the timing report, on the schematic;
+       the extracted block is still to be timed.
+   * - 18
+     - ff, 85 C, 1.32 V: vc, a fixed current into 22.3 kohm, sits at 0.944 V
+       while x is at 0.573 V, so M2 is 9 mV into triode.
+     - major
+     - vc from a replica of the core stack, or a tap of x plus a VGS2 replica.
+     - The tracking core takes vc from t = x / 4 plus a VGS2 replica. xm2 keeps
+       0.021 V at fast-hot 1.08 V and misses by 0.010 V at fast-hot 1.32 V
+       (Section 3.5).
+   * - 19
+     - tt, 30 samples: IDD sigma 0.18 mA and a largest sample of 5.03 mA, from
+       references of 0.7 to 1.5 um2.
+     - major
+     - References about four times larger and the reserve set from the
+       30-sample run.
+     - 30 samples on every candidate: sigma 0.17 mA on the first core and 0.11 mA
+       on the tracking core; largest samples 4.96, 4.26, 4.28 and 4.34 mA.
+   * - 20
+     - ss, -40 C, 1.08 V: the stacked push-pull follower carries 0.47 mA, and
+       1.6 mA would need 1.235 V of stacked gate drops.
+     - blocker for that route
+     - The stacked form is recorded as out of reach, or replaced by a stage
+       whose stack needs at most 0.95 V there.
+     - The stacked drops were measured at ss, -40 C (Topology study, Section 4,
+       rule 20) and the servo-held stacked form was dropped. lna_pushpull gives
+       each follower its own current and meets the sink row at slow-cold.
+   * - 21
+     - The candidates were ranked without the S21 margin.
+     - major
+     - Rank by IIP3 at the S21 that meets its row plus margin, and state the gap.
+     - Topology study, Section 4: each candidate with its IIP3 at ss_hot and its
+       S21 gap to 13 dB.
+   * - 22
+     - ss_hot and slow-cold: the follower's gate must sit at 1.075 to 1.095 V
+       while its bias source needs 0.21 V of its own.
+     - major
+     - A gate-level row, met by a wider follower at lower density and a sink
+       with a lower VDS,sat.
+     - lna_ssf_tracking has a 150 um follower and a 330 um sink. Its gate level
+       at ss_hot fills 1.05 of the 1.08 V and leaves the replica source 9 mV on
+       the peak, so the row does not close (Section 3.5).

@@ -1,0 +1,937 @@
+==============
+Topology study
+==============
+
+1 Candidates
+============
+
+Four candidates of the block lna are drawn by the netlister from
+specs/uwb_rx.toml. Each is the current-reuse core (xm1 on RFIN, the PMOS xmp on
+the same current, the cascode xm2, the RF and RG divider, Cm and the PMOS gate
+coupling) with an output stage into the 50 ohm test port. The key block.lna of
+the spec chooses the one written as build/cells/lna.spice, and every candidate
+is also written to build/candidates/. Only sg13_lv_nmos, sg13_lv_pmos, rppd and
+cap_cmim are used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - core
+     - output stage
+   * - lna_ssf
+     - first: the starting point of the plan, cascode gate a fixed current into
+       22.3 kohm, references of 0.75 to 1.5 um2
+     - super source follower, 105 um at about 2.3 mA, sink 125 um
+   * - lna_ssf_tracking
+     - tracking: cascode gate from a tap of x (t = x / 4) plus a VGS2 replica,
+       references four times larger, a low-density PMOS reference for the bias
+       sources, RF 800 ohm
+     - super source follower, 150 um, sink 330 um at lower density
+   * - lna_classa
+     - tracking
+     - class-A follower, 150 um, sink 330 um
+   * - lna_pushpull
+     - first
+     - complementary followers, 60 um NMOS and 70 um PMOS, each with its own sink
+       or source, the PMOS source coupled to OUT through 5 pF
+
+The chosen block stays lna_ssf. No candidate closes every binding row, and lna_ssf
+is the only one that meets S21 on the schematic at the five locked corners, so
+replacing it would give up a met row. IIP3 is missed by every candidate at ss_hot
+and at slow-cold. The figures below come from ``make study CANDIDATE=NAME JOBS=4``
+at d82e145, which runs every bench of the sign-off configuration and of signoff/study.toml
+on the schematic at the five corners and at the crossings slow-cold (ss, -40 C,
+1.08 V, wcs passives), fast-hot at 1.08 V and fast-hot at 1.32 V (ff, 85 C, bcs
+passives).
+
+2 Figures at every corner and crossing
+======================================
+
+The tables below give each candidate's worst value over the band at each
+condition. The targets of the sizing margins are S21 of 13 dB, S11 of -11.5 dB,
+NF_mfb of 3.6 dB, IIP3 of -7 dBm and IDD of 4.7 mA.
+
+2.1 lna_ssf
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - slow-cold
+     - fast-hot 1.08 V
+     - fast-hot 1.32 V
+   * - IDD (mA)
+     - 4.61
+     - 4.21
+     - 4.98
+     - 4.56
+     - 4.67
+     - 3.85
+     - 4.80
+     - 5.30
+   * - S21 (dB)
+     - 13.46
+     - 12.31
+     - 14.17
+     - 13.43
+     - 13.57
+     - 13.43
+     - 12.04
+     - 12.94
+   * - S11 (dB)
+     - -14.72
+     - -13.35
+     - -11.41
+     - -14.99
+     - -14.46
+     - -14.99
+     - -14.69
+     - -13.48
+   * - NF_mfb (dB)
+     - 2.95
+     - 3.68
+     - 2.24
+     - 2.95
+     - 2.92
+     - 2.56
+     - 3.60
+     - 3.34
+   * - IIP3 (dBm)
+     - -7.91
+     - -11.59
+     - -6.09
+     - -8.08
+     - -7.99
+     - -11.79
+     - -9.22
+     - -8.98
+   * - IIP3 of the core alone (dBm)
+     - -3.84
+     - -8.46
+     - -1.83
+     - -4.21
+     - -3.97
+     - -9.62
+     - -5.78
+     - -7.20
+   * - IM3 slope
+     - 3.04 to 3.12
+     - 3.03 to 3.10
+     - 3.03 to 3.13
+     - 3.05 to 3.12
+     - 3.05 to 3.13
+     - 3.07 to 3.16
+     - 3.05 to 3.12
+     - 3.02 to 3.10
+   * - mu
+     - 1.70
+     - 1.85
+     - 1.59
+     - 1.70
+     - 1.68
+     - 1.58
+     - 1.90
+     - 1.85
+   * - least margin on the peak (V)
+     - -0.042
+     - -0.124
+     - 0.047
+     - -0.060
+     - -0.023
+     - -0.075
+     - -0.087
+     - -0.079
+   * - sink margin on the peak (V)
+     - 0.049
+     - -0.037
+     - 0.110
+     - 0.045
+     - 0.054
+     - -0.027
+     - 0.021
+     - 0.116
+
+The 30 mismatch samples at tt give IDD from 4.27 to 4.96 mA (sigma 0.17 mA) and
+S21 from 13.12 to 13.74 dB.
+
+2.2 lna_ssf_tracking
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - slow-cold
+     - fast-hot 1.08 V
+     - fast-hot 1.32 V
+   * - IDD (mA)
+     - 3.94
+     - 3.53
+     - 4.35
+     - 3.89
+     - 3.98
+     - 3.13
+     - 4.14
+     - 4.69
+   * - S21 (dB)
+     - 11.98
+     - 10.66
+     - 12.96
+     - 11.97
+     - 12.11
+     - 11.79
+     - 10.65
+     - 11.81
+   * - S11 (dB)
+     - -13.57
+     - -11.22
+     - -14.10
+     - -13.85
+     - -13.37
+     - -12.61
+     - -13.38
+     - -13.76
+   * - NF_mfb (dB)
+     - 2.92
+     - 3.71
+     - 2.19
+     - 2.92
+     - 2.90
+     - 2.57
+     - 3.60
+     - 3.29
+   * - IIP3 (dBm)
+     - -9.08
+     - -11.11
+     - -9.31
+     - -9.33
+     - -9.06
+     - -12.54
+     - -8.73
+     - -8.09
+   * - IIP3 of the core alone (dBm)
+     - -4.53
+     - -8.85
+     - -2.33
+     - -5.15
+     - -4.25
+     - -10.41
+     - -5.73
+     - -4.82
+   * - IM3 slope
+     - 3.00 to 3.07
+     - 3.00 to 3.06
+     - 3.00 to 3.07
+     - 3.00 to 3.07
+     - 3.00 to 3.08
+     - 3.01 to 3.06
+     - 3.00 to 3.09
+     - 3.02 to 3.13
+   * - mu
+     - 1.88
+     - 2.00
+     - 1.76
+     - 1.89
+     - 1.85
+     - 1.73
+     - 2.08
+     - 2.02
+   * - least margin on the peak (V)
+     - 0.082
+     - 0.009
+     - 0.085
+     - 0.095
+     - 0.070
+     - 0.017
+     - 0.021
+     - -0.010
+   * - sink margin on the peak (V)
+     - 0.116
+     - 0.081
+     - 0.146
+     - 0.114
+     - 0.116
+     - 0.064
+     - 0.099
+     - 0.156
+
+The 30 mismatch samples at tt give IDD from 3.75 to 4.26 mA (sigma 0.11 mA) and
+S21 from 11.68 to 12.35 dB.
+
+2.3 lna_classa
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - slow-cold
+     - fast-hot 1.08 V
+     - fast-hot 1.32 V
+   * - IDD (mA)
+     - 3.95
+     - 3.55
+     - 4.36
+     - 3.90
+     - 3.99
+     - 3.14
+     - 4.15
+     - 4.70
+   * - S21 (dB)
+     - 9.75
+     - 8.74
+     - 10.44
+     - 9.72
+     - 9.89
+     - 9.26
+     - 8.87
+     - 9.89
+   * - S11 (dB)
+     - -14.10
+     - -11.73
+     - -13.47
+     - -14.38
+     - -13.88
+     - -12.96
+     - -13.96
+     - -14.20
+   * - NF_mfb (dB)
+     - 2.98
+     - 3.77
+     - 2.24
+     - 2.98
+     - 2.96
+     - 2.63
+     - 3.67
+     - 3.35
+   * - IIP3 (dBm)
+     - -12.05
+     - -13.92
+     - -11.99
+     - -12.57
+     - -11.89
+     - -15.99
+     - -11.20
+     - -10.26
+   * - IIP3 of the core alone (dBm)
+     - -4.29
+     - -9.00
+     - -1.48
+     - -5.02
+     - -3.87
+     - -10.54
+     - -5.71
+     - -4.48
+   * - IM3 slope
+     - 3.05 to 3.12
+     - 3.04 to 3.10
+     - 2.98 to 3.03
+     - 3.03 to 3.09
+     - 3.05 to 3.12
+     - 3.00 to 3.02
+     - 3.07 to 3.13
+     - 3.09 to 3.19
+   * - mu
+     - 1.95
+     - 1.89
+     - 2.00
+     - 1.94
+     - 1.97
+     - 1.92
+     - 1.97
+     - 1.99
+   * - least margin on the peak (V)
+     - 0.082
+     - 0.009
+     - 0.085
+     - 0.095
+     - 0.070
+     - 0.016
+     - 0.021
+     - -0.011
+   * - sink margin on the peak (V)
+     - 0.179
+     - 0.143
+     - 0.209
+     - 0.177
+     - 0.180
+     - 0.131
+     - 0.150
+     - 0.212
+
+The 30 mismatch samples at tt give IDD from 3.76 to 4.28 mA (sigma 0.11 mA) and
+S21 from 9.51 to 10.13 dB.
+
+2.4 lna_pushpull
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - slow-cold
+     - fast-hot 1.08 V
+     - fast-hot 1.32 V
+   * - IDD (mA)
+     - 4.03
+     - 3.58
+     - 4.50
+     - 4.00
+     - 4.06
+     - 3.19
+     - 4.23
+     - 4.80
+   * - S21 (dB)
+     - 11.94
+     - 10.63
+     - 12.95
+     - 11.92
+     - 12.05
+     - 11.67
+     - 10.71
+     - 11.69
+   * - S11 (dB)
+     - -13.98
+     - -12.49
+     - -12.61
+     - -14.18
+     - -13.82
+     - -13.92
+     - -13.99
+     - -13.53
+   * - NF_mfb (dB)
+     - 3.04
+     - 3.81
+     - 2.31
+     - 3.05
+     - 3.01
+     - 2.65
+     - 3.73
+     - 3.44
+   * - IIP3 (dBm)
+     - -6.42
+     - -9.61
+     - -6.11
+     - -6.97
+     - -6.19
+     - -10.76
+     - -7.88
+     - -8.31
+   * - IIP3 of the core alone (dBm)
+     - -3.91
+     - -8.31
+     - -2.15
+     - -4.32
+     - -3.95
+     - -9.60
+     - -5.70
+     - -7.03
+   * - IM3 slope
+     - 3.00 to 3.16
+     - 3.08 to 3.13
+     - 2.89 to 3.27
+     - 3.08 to 3.16
+     - 2.97 to 3.16
+     - 3.05 to 3.22
+     - 3.09 to 3.13
+     - 3.08 to 3.11
+   * - mu
+     - 1.47
+     - 1.68
+     - 1.23
+     - 1.46
+     - 1.47
+     - 1.43
+     - 1.65
+     - 1.53
+   * - least margin on the peak (V)
+     - 0.073
+     - -0.039
+     - 0.049
+     - 0.050
+     - 0.032
+     - 0.009
+     - -0.015
+     - -0.078
+   * - sink margin on the peak (V)
+     - 0.288
+     - 0.142
+     - 0.435
+     - 0.268
+     - 0.309
+     - 0.140
+     - 0.239
+     - 0.447
+
+The 30 mismatch samples at tt give IDD from 3.72 to 4.34 mA (sigma 0.16 mA) and
+S21 from 11.55 to 12.35 dB. The IM3 slope leaves its row at ff_cold (3.27) and at
+slow-cold (3.22).
+
+3 Budgets at ss_hot and the crossings
+=====================================
+
+3.1 S21
+-------
+
+S21 at 2.8 GHz, where each candidate has its least gain, is the sum of 6.02 dB
+(the EMF is twice the matched port voltage), the input network's gain from the
+EMF to RFIN, the core's gain from RFIN to x and the stage's gain from x into
+50 ohm. The lines come from the gains bench. The sum must reach 13 dB, the row
+with its 1 dB margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate, condition
+     - input (dB)
+     - core (dB)
+     - stage (dB)
+     - S21 (dB)
+     - against 13 dB
+   * - lna_ssf, ss_hot
+     - -3.34
+     - 14.34
+     - -4.71
+     - 12.31
+     - -0.69
+   * - lna_ssf, slow-cold
+     - -3.83
+     - 15.06
+     - -3.82
+     - 13.43
+     - 0.43
+   * - lna_ssf, fast-hot 1.08 V
+     - -4.29
+     - 15.20
+     - -4.89
+     - 12.04
+     - -0.96
+   * - lna_ssf, fast-hot 1.32 V
+     - -4.81
+     - 16.34
+     - -4.61
+     - 12.94
+     - -0.06
+   * - lna_ssf_tracking, ss_hot
+     - -2.59
+     - 13.11
+     - -5.88
+     - 10.66
+     - -2.34
+   * - lna_ssf_tracking, slow-cold
+     - -3.04
+     - 13.85
+     - -5.05
+     - 11.79
+     - -1.21
+   * - lna_ssf_tracking, fast-hot 1.08 V
+     - -3.47
+     - 14.16
+     - -6.06
+     - 10.65
+     - -2.35
+   * - lna_ssf_tracking, fast-hot 1.32 V
+     - -4.02
+     - 15.58
+     - -5.76
+     - 11.81
+     - -1.19
+   * - lna_classa, ss_hot
+     - -2.78
+     - 13.54
+     - -8.04
+     - 8.74
+     - -4.26
+   * - lna_classa, slow-cold
+     - -3.20
+     - 14.14
+     - -7.70
+     - 9.26
+     - -3.74
+   * - lna_classa, fast-hot 1.08 V
+     - -3.68
+     - 14.56
+     - -8.03
+     - 8.87
+     - -4.13
+   * - lna_classa, fast-hot 1.32 V
+     - -4.25
+     - 15.97
+     - -7.84
+     - 9.89
+     - -3.11
+   * - lna_pushpull, ss_hot
+     - -3.02
+     - 13.74
+     - -6.10
+     - 10.63
+     - -2.37
+   * - lna_pushpull, slow-cold
+     - -3.47
+     - 14.41
+     - -5.30
+     - 11.67
+     - -1.33
+   * - lna_pushpull, fast-hot 1.08 V
+     - -3.94
+     - 14.62
+     - -5.99
+     - 10.71
+     - -2.29
+   * - lna_pushpull, fast-hot 1.32 V
+     - -4.42
+     - 15.73
+     - -5.65
+     - 11.69
+     - -1.31
+
+The core's gain at 2.8 GHz is the cascode-drain pole's line, gm1 + gmp against
+the capacitance at x. It falls with the core current, and the stage's loss rises
+as its current falls, so both lines follow the current available at ss_hot.
+
+3.2 IDD
+-------
+
+Every branch and IREF counts against 4.7 mA. The current moves with the corner.
+The branches of lna_ssf_tracking drawn from VDD are listed below in uA. They
+were read from the operating point in a scratch copy of the project whose
+coupling capacitors were 0.3 % larger, so the sum differs from the op bench by
+up to 4 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - ss_hot
+     - slow-cold
+     - tt
+     - fast-hot 1.32 V
+   * - core, xmp
+     - 1748
+     - 1516
+     - 2086
+     - 2628
+   * - follower, xm3
+     - 1553
+     - 1396
+     - 1605
+     - 1789
+   * - IREF
+     - 100
+     - 100
+     - 100
+     - 100
+   * - PMOS reference xmp0
+     - 65.6
+     - 62.0
+     - 73.5
+     - 84.3
+   * - low-density reference xmq0
+     - 22.5
+     - 20.3
+     - 24.5
+     - 28.4
+   * - cascode gate xmp1
+     - 21.2
+     - 17.7
+     - 24.0
+     - 29.6
+   * - replica xmpr
+     - 20.8
+     - 17.8
+     - 23.8
+     - 29.3
+   * - sum
+     - 3531
+     - 3129
+     - 3937
+     - 4688
+
+The core branch changes by a factor of 1.50 from ss_hot to fast-hot at 1.32 V,
+and the follower by 1.15. The PMOS reference diode sits at VSD = VSG while the
+core's PMOS sits at VDD - V(x), so the mirror ratio drifts by about 12 % each
+way. Holding fast-hot at 1.32 V to 4.7 mA therefore leaves about 3.5 mA at
+ss_hot, and that sets the S21 lines above. lna_ssf draws 5.30 mA at fast-hot
+1.32 V, over the row, and only it meets S21 at the locked corners.
+
+3.3 NF
+------
+
+Each element's part of F - 1 at 0.8 GHz, the band edge with the highest spot NF,
+comes from the contributions bench with the source referred to 290 K. NF_mfb of
+3.6 dB allows F - 1 = 1.29. Parts under 0.005 are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate, condition
+     - xmp
+     - xm1
+     - xrf
+     - xm3
+     - xrg
+     - La loss
+     - others
+     - F - 1
+     - spot NF (dB)
+   * - lna_ssf, ss_hot
+     - 0.676
+     - 0.416
+     - 0.241
+     - 0.036
+     - 0.029
+     - 0.029
+     - 0.017
+     - 1.451
+     - 3.89
+   * - lna_ssf, fast-hot 1.08 V
+     - 0.604
+     - 0.379
+     - 0.265
+     - 0.041
+     - 0.035
+     - 0.029
+     - 0.018
+     - 1.383
+     - 3.77
+   * - lna_ssf_tracking, ss_hot
+     - 0.687
+     - 0.418
+     - 0.221
+     - 0.042
+     - 0.029
+     - 0.029
+     - 0.021
+     - 1.454
+     - 3.90
+   * - lna_classa, ss_hot
+     - 0.687
+     - 0.418
+     - 0.221
+     - 0.044
+     - 0.029
+     - 0.029
+     - 0.046
+     - 1.481
+     - 3.95
+   * - lna_pushpull, ss_hot
+     - 0.677
+     - 0.416
+     - 0.241
+     - 0.027
+     - 0.029
+     - 0.029
+     - 0.068
+     - 1.498
+     - 3.98
+
+The PMOS xmp is the largest part at every condition, ahead of the input device.
+Its drain noise reaches x directly and its gate is the input's, so the current
+reuse that doubles gm also doubles the channel-noise sources. At slow-cold the
+spot NF at 0.8 GHz is 2.71 to 2.78 dB for every candidate.
+
+3.4 IIP3
+--------
+
+The split bench takes the two-tone record at x as well as at OUT, at -40 dBm per
+tone. The core alone is IIP3 referred to the input from the products at x, and
+the stages after it are what the whole needs beside the core, with their IM3
+adding in phase. The worst pair is 0.90/1.00 GHz at every condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate, condition
+     - core alone (dBm)
+     - whole (dBm)
+   * - lna_ssf, ss_hot
+     - -8.46
+     - -11.59
+   * - lna_ssf, slow-cold
+     - -9.62
+     - -11.79
+   * - lna_ssf_tracking, ss_hot
+     - -8.85
+     - -11.11
+   * - lna_ssf_tracking, slow-cold
+     - -10.41
+     - -12.54
+   * - lna_classa, ss_hot
+     - -9.00
+     - -13.92
+   * - lna_pushpull, ss_hot
+     - -8.31
+     - -9.61
+   * - lna_pushpull, slow-cold
+     - -9.60
+     - -10.76
+
+At ss_hot and at slow-cold the core alone misses -8 dBm on every candidate, so
+no output stage on this core meets the iip3 row there. The stage after the core
+costs 1.2 dB (complementary followers), 2.2 to 3.1 dB (super source follower)
+or 4.9 dB (class-A). This is the reverse of the plan's statement, from its fourth
+round of sweeps, that the core is not the limit. The core of that round had its
+own sizes, and the plan's ideal-stage bound was not rerun here.
+
+3.5 Headroom
+------------
+
+The margins bench reads VDS - VDSAT of every transistor along the two-tone
+record at -35 dBm per tone, and the peak at x is 113 to 136 mV and at OUT 52 to
+85 mV over all candidates and conditions. A transistor must stay above 0 V, and
+the output stage's sink above 0.1 V. The misses are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - misses on the peak
+   * - lna_ssf
+     - xmpr (replica source) at tt, ss_hot, sf, fs, slow-cold and both fast-hot
+       crossings; xmp1 (cascode-gate source) at ss_hot; sink xm4 under 0.1 V at
+       tt, sf, fs and fast-hot 1.08 V and in triode at ss_hot and slow-cold;
+       xm2 in triode at both fast-hot crossings
+   * - lna_ssf_tracking
+     - sink xm4 at 0.081 V (ss_hot), 0.064 V (slow-cold) and 0.099 V (fast-hot
+       1.08 V); xm2 -0.010 V at fast-hot 1.32 V
+   * - lna_classa
+     - xm2 -0.011 V at fast-hot 1.32 V
+   * - lna_pushpull
+     - xmp1 at ss_hot; xm2 at both fast-hot crossings (the first core)
+
+The tracking core mends the cascode-gate and replica sources. xm2 at fast-hot
+1.32 V still misses by about 10 mV, because x at 1.34 VGS1 leaves M1 and M2
+together only 0.02 to 0.05 V on the peak there. The follower's gate-level row
+of lna_ssf_tracking at ss_hot is OUT 0.335 V, plus VGS3 0.58 V, plus the
+PMOS source's VDS,sat 0.14 V, which fills 1.05 of the 1.08 V and leaves the
+replica source xmpr 9 mV on the peak.
+
+4 Review rules
+==============
+
+The rules of the revised plan were checked by runs on each candidate as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - run
+     - result
+   * - 13, core output not tied to VGS1
+     - margins at fast-hot 1.08 V
+     - x sits at 1.34 VGS1 on every candidate (RF and RG divider). xm1 and xm2
+       keep 0.02 to 0.05 V on the peak on the tracking core, and xm2 misses on
+       the first core.
+   * - 14, sink 0.1 V with the peak at slow-cold
+     - margins at slow-cold
+     - met by lna_classa (0.131 V) and lna_pushpull (0.140 V), missed by
+       lna_ssf (-0.027 V) and lna_ssf_tracking (0.064 V)
+   * - 15, IDD at fast-hot 1.32 V under 4.7 mA
+     - op at fast-hot 1.32 V
+     - 4.69 and 4.70 mA on the tracking core, 5.30 mA (lna_ssf) and 4.80 mA
+       (lna_pushpull) on the first core
+   * - 16, extraction deltas in the sizing schematic
+     - not run
+     - the schematic carries no explicit parasitics yet; open in
+       copse:study:topology
+   * - 18, cascode gate follows the core
+     - margins at fast-hot 1.08 and 1.32 V
+     - the tracking core's vc is a tap of x plus VGS2; xm2 still misses by
+       10 mV at fast-hot 1.32 V
+   * - 19, IDD reserve under mismatch
+     - 30 samples at tt
+     - sigma 0.11 mA on the tracking core against 0.17 mA on the first core;
+       largest samples 4.26 and 4.28 mA
+   * - 20, push-pull stack at slow-cold
+     - stacked drops of 50 um devices at ss, -40 C
+     - VGSn + VSGp is 1.13 V at 2 uA/um and 1.23 V at 5 uA/um with L 0.13 um,
+       and 0.94 to 1.01 V only at 1 to 2 uA/um with a 0.5 um NMOS, which puts
+       800 to 1600 um on x for 1.6 mA. A 0.4 V forward-biased well gains only
+       about 0.065 V. The stacked, servo-held form is out of reach, and
+       lna_pushpull gives each follower its own current instead.
+   * - 21, ranking at S21 with its margin
+     - Section 3.1
+     - every candidate is ranked below by its IIP3 with its S21 gap stated
+   * - 22, follower gate level
+     - operating point at ss_hot
+     - does not close with a 150 um follower at 1.08 V (Section 3.5)
+
+Ranked by IIP3 at ss_hot with its S21 gap to 13 dB, the candidates are
+lna_pushpull (-9.61 dBm, 2.37 dB short), lna_ssf_tracking (-11.11 dBm, 2.34 dB
+short), lna_ssf (-11.59 dBm, 0.69 dB short, and over the IDD row at fast-hot
+1.32 V) and lna_classa (-13.92 dBm, 4.26 dB short).
+
+5 Bias loop
+===========
+
+No candidate holds its stage current with a servo, so no loop gain or phase
+margin is reported. The servo-held push-pull follower was shown out of reach at
+slow-cold (rule 20) before it was built, and the forward-biased well was dropped
+with it. For lna_pushpull the stage currents were run against time in a scratch
+deck outside the project: with the supply ramped in 10 ns the branch current
+reaches 90 % in 5.6 to 7.3 ns at tt, ss_hot, ff_cold and slow-cold, with a 1 us
+ramp it follows the ramp at every corner and crossing, and after a 10 mV supply
+step it settles within 1 % in 85 to 113 ns. No run latched at zero current.
+That deck is not committed, so these figures are not reproducible from the
+project yet.
+
+6 Attempts and what they show
+=============================
+
+The attempts behind the tracking core and the output stages are recorded below
+with their figures at ss_hot, from runs in scratch copies of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - series mirrors of two devices for four times the area
+     - the lower device is in triode by construction; dropped
+   * - a 0.33 um PMOS reference against xmp at 0.165 um
+     - core current 1.04 mA at slow-cold; dropped
+   * - follower 300 um, sink 300 um from a four-times IREF diode, RG 1.6 kohm
+     - S21 9.0 dB
+   * - follower at 2.17 mA, 120 um
+     - S21 12.02 dB, IDD 5.27 mA at fast-hot 1.32 V
+   * - RF of 721, 800 and 860 ohm
+     - S21 11.66, 11.80 and 11.87 dB; S11 -12.16, -11.80 and -11.48 dB
+   * - sink and references at L 0.5 um
+     - S21 0.5 dB lower
+   * - class-A follower of 100, 150 and 200 um
+     - IIP3 -14.28, -13.93 and -13.86 dBm
+   * - complementary followers without cross-coupling
+     - S21 8.75 to 11.00 dB over the corners, S11 -9.77 dB
+   * - cross-coupled with 150, 300 and 500 ohm drain resistors
+     - S21 12.24, 9.37 and 7.36 dB at best, mu 1.20, 0.85 and 0.95
+   * - cross-coupled, 60/70 um with 200 ohm and 5 pF
+     - S21 11.00 dB, but mu 0.72 at ff_cold and an oscillation in the two-tone run
+
+The binding constraint is the current spread. A servo that compares a 1/N
+replica of the core stack with an IREF diode at xm1's density and drives pb
+would hold the core current over the corners. It was estimated, not run, to free
+0.4 to 0.5 mA for ss_hot, about 1 to 1.5 dB of S21, and it would need the loop
+and start-up runs of Section 5. The core's own IM3 at ss_hot must also fall by
+about 1 dB before any stage can meet -8 dBm there.

@@ -71,7 +71,9 @@ optimum-network bound, series-L shunt-C fit) hold their results.
 
 The block lna is the current-reuse core with a super source follower, written by
 the netlister from the sizes in `specs/uwb_rx.toml` (ports RFIN, OUT, IREF, VDD,
-VSS). It has a schematic and benches, and no layout yet. It is tiled later from
+VSS). The spec holds four candidates of the block (lna_ssf, lna_ssf_tracking,
+lna_classa, lna_pushpull), and its key `block.lna` chooses the one written as
+`build/cells/lna.spice`; `copse build --block NAME` writes another. It has a schematic and benches, and no layout yet. It is tiled later from
 central cells whose sizes are given in the same spec. The spec is checked before
 anything is written, so a garbled spec writes nothing.
 
@@ -92,8 +94,9 @@ Two schematic runs stay outside CI:
 |---|---|
 | `make margins` | saturation margin of every device with the -35 dBm two-tone peak, at every corner |
 | `make settle` | the two-tone settle (20, 40, 80 ns) and step (1, 2, 4 ps) at ss_hot |
+| `make study CANDIDATE=NAME` | every bench of one candidate at the five corners and the three crossings, into `build/study/NAME.txt` |
 
-The datasheet "Core block and its benches" holds the results.
+The datasheets "Core block and its benches" and "Topology study" hold the results.
 
 ## 4 Repository
 
