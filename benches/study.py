@@ -24,6 +24,8 @@ def main(bench):
     folder = _environment("SIGNOFF_DIR")
     if bench == "split":
         figures, lines = post.split(folder)
+    elif bench == "startup":
+        figures, lines = post.startup(folder, pathlib.Path(folder) / "run.log")
     elif bench == "contributions":
         figures, lines = post.contributions(folder, float(_environment("SIGNOFF_TEMP")))
     else:
@@ -37,7 +39,7 @@ def main(bench):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: study.py split|contributions")
+        sys.exit("usage: study.py split|contributions|startup")
     try:
         main(sys.argv[1])
     except MeasureError as error:

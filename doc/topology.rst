@@ -883,19 +883,55 @@ lna_pushpull (-9.61 dBm, 2.37 dB short), lna_ssf_tracking (-11.11 dBm, 2.34 dB
 short), lna_ssf (-11.59 dBm, 0.69 dB short, and over the IDD row at fast-hot
 1.32 V) and lna_classa (-13.92 dBm, 4.26 dB short).
 
-5 Bias loop
-===========
+5 Bias loop and start-up
+========================
 
 No candidate holds its stage current with a servo, so no loop gain or phase
 margin is reported. The servo-held push-pull follower was shown out of reach at
 slow-cold (rule 20) before it was built, and the forward-biased well was dropped
-with it. For lna_pushpull the stage currents were run against time in a scratch
-deck outside the project: with the supply ramped in 10 ns the branch current
-reaches 90 % in 5.6 to 7.3 ns at tt, ss_hot, ff_cold and slow-cold, with a 1 us
-ramp it follows the ramp at every corner and crossing, and after a 10 mV supply
-step it settles within 1 % in 85 to 113 ns. No run latched at zero current.
-That deck is not committed, so these figures are not reproducible from the
-project yet.
+with it.
+
+The startup bench starts every node at zero, ramps the supply in 10 ns or 1 us,
+and adds 10 mV after 3 us. Its post script compares the settled supply current
+with the operating point, gives the time at which the current first reaches 90 %
+of the operating point's, and the time after the step until it stays within 1 %.
+It was run with ``signoff sim signoff/study.toml startup --schematic --samples 0
+--at tramp=10n,1u`` at the five corners and the three crossings for each
+candidate, at the commit that added it. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - settled over the operating point
+     - 90 % after a 10 ns ramp (ns)
+     - 90 % after a 1 us ramp (ns)
+     - settling after 10 mV (ns)
+   * - lna_ssf
+     - 1.0000 at all 16 runs
+     - 6.6 to 8.4
+     - 774 to 888
+     - 94 to 158
+   * - lna_ssf_tracking
+     - 1.0000 to 1.0001
+     - 5.8 to 7.5
+     - 752 to 850
+     - 103 to 191
+   * - lna_classa
+     - 1.0000
+     - 6.4 to 7.9
+     - 850 to 929
+     - 14 to 17
+   * - lna_pushpull
+     - 1.0000
+     - 6.8 to 8.8
+     - 819 to 914
+     - 78 to 116
+
+No run latched at zero current. With the 1 us ramp the current follows the
+supply, so the 90 % time is set by the ramp. The super source follower's loop
+and the cross-coupled followers settle in 80 to 190 ns after the step, through
+their 2 pF couplings and 20 kohm bias resistors.
 
 6 Attempts and what they show
 =============================

@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from copse import pulse
-from copse.measure import MeasureError, contributions as elements, noise, records, reduce, sparams, twotone
+from copse.measure import MeasureError, contributions as elements, noise, records, reduce, sparams, startup as starts, twotone
 
 POINTS  = 4000
 KELVIN  = 273.15
@@ -198,4 +198,28 @@ def contributions(folder, temperature_c):
         figures[f"nf_{frequency / 1e6:.0f}mhz_db"] = figure
         listed = ", ".join(f"{name} {value:.3f}" for name, value in parts.items() if value >= 0.005)
         lines.append(f"{frequency / 1e9:.2f} GHz: NF {figure:.2f} dB, F - 1 = {sum(parts.values()):.3f}: {listed}")
+    return figures, lines
+
+
+def startup(folder, log):
+    """Start-up from zero bias against the operating point, from the run's log."""
+    folder = pathlib.Path(folder)
+    operating = None
+    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() == "op_idd_ma":
+            try:
+                operating = float(value)
+            except ValueError:
+                raise MeasureError(f"{log}: not a number: {line.strip()[:60]}") from None
+    if operating is None:
+        raise MeasureError(f"{log}: the run printed no op_idd_ma")
+    ratio, start, settle = starts.read(folder / "startup.txt", operating)
+    figures = {"start_ratio": ratio, "step_settle_ns": settle * 1e9}
+    if start is None:
+        lines = [f"the supply current stays at {ratio * operating:.3f} mA against {operating:.3f} mA: latched"]
+    else:
+        figures["start_90_ns"] = start * 1e9
+        lines = [f"the supply current reaches {ratio * operating:.3f} mA against {operating:.3f} mA at the "
+                 f"operating point, 90 % of it at {start * 1e9:.1f} ns"]
     return figures, lines
