@@ -897,7 +897,7 @@ with the operating point, gives the time at which the current first reaches 90 %
 of the operating point's, and the time after the step until it stays within 1 %.
 It was run with ``signoff sim signoff/study.toml startup --schematic --samples 0
 --at tramp=10n,1u`` at the five corners and the three crossings for each
-candidate, at the commit that added it. The results are listed below.
+candidate, at ecd0ef7. The results are listed below.
 
 .. list-table::
    :header-rows: 1
