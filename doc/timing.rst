@@ -36,6 +36,9 @@ a fresh clone with an empty HOME.
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
      - 176576c
      - 108 s
+   * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+     - 26431f5
+     - 115 s
 
 The CI job holds the virtual environment's install, the tests, the build of the
 three central cells and of the block's schematic, and the whole sign-off run. The
@@ -60,7 +63,9 @@ The steps of the sign-off run at 176576c, held to two cores, are listed below.
      - 17 s
 
 The tests at 176576c (383 of them, the benches on their stand-ins and the noise
-routes on the block included) took 7.8 s. One ip3 run at one corner takes about
+routes on the block included) took 7.8 s, and at 26431f5 (431) 10.1 s. The
+study benches of signoff/study.toml and ``make study`` do not run in CI; one
+candidate's study takes about 2 minutes on 4 cores. One ip3 run at one corner takes about
 8 s on one core with the 40 ns settle. The block has no layout yet, so every bench
 runs on the schematic. The RC-extracted block, its DRC, LVS and extraction, and
 the faults that need a whole drc, lvs and rc pass are still to be timed, and the
