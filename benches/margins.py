@@ -3,28 +3,21 @@
 # margins.py   saturation margin table of the margins bench
 # ==============================================================================
 
-import os
 import pathlib
 import sys
 
 # the project's own package, also in a copy that signoff plants a fault in
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from copse.measure import MeasureError, margins
+from copse.measure import MeasureError, margins, post
 
 HEADER = ("device", "VDS", "VDSAT", "DC", "deviation", "on peak", "verdict")
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasureError(f"{name} is not set; run this from a signoff bench")
-    return value
-
 
 def main():
-    folder = _environment("SIGNOFF_DIR")
-    corner = _environment("SIGNOFF_CORNER")
+    folder = post.environment("SIGNOFF_DIR")
+    corner = post.environment("SIGNOFF_CORNER")
     probes = pathlib.Path(__file__).resolve().parent.parent / "build" / "benches" / "probes.spice"
     found = margins.read(folder, margins.devices(probes))
 

@@ -3,7 +3,6 @@
 # post.py   figures that ngspice cannot print, for signoff
 # ==============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -16,24 +15,18 @@ from copse.measure import MeasureError, post
 SPEC = "specs/uwb_rx.toml"
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasureError(f"{name} is not set; run this from a signoff bench")
-    return value
-
 
 def main(bench):
     design = specs.load(SPEC)
     start, stop = design.sections["band"]["start"], design.sections["band"]["stop"]
     sigma = design.sections["pulse"]["sigma"]
-    folder = _environment("SIGNOFF_DIR")
+    folder = post.environment("SIGNOFF_DIR")
 
     lines = []
     if bench == "sp":
         figures = post.sp(folder, start, stop)
     elif bench == "noise":
-        figures = post.noise_figures(folder, start, stop, sigma, float(_environment("SIGNOFF_TEMP")))
+        figures = post.noise_figures(folder, start, stop, sigma, float(post.environment("SIGNOFF_TEMP")))
     elif bench == "ip3":
         figures, lines = post.ip3(folder)
     elif bench == "p1db":

@@ -3,7 +3,6 @@
 # study.py   figures of the topology study's schematic benches
 # ==============================================================================
 
-import os
 import pathlib
 import sys
 
@@ -13,21 +12,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from copse.measure import MeasureError, post
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise MeasureError(f"{name} is not set; run this from a signoff bench")
-    return value
-
 
 def main(bench):
-    folder = _environment("SIGNOFF_DIR")
+    folder = post.environment("SIGNOFF_DIR")
     if bench == "split":
         figures, lines = post.split(folder)
     elif bench == "startup":
         figures, lines = post.startup(folder, pathlib.Path(folder) / "run.log")
     elif bench == "contributions":
-        figures, lines = post.contributions(folder, float(_environment("SIGNOFF_TEMP")))
+        figures, lines = post.contributions(folder, float(post.environment("SIGNOFF_TEMP")))
     else:
         raise MeasureError(f"no study script for bench {bench!r}")
 

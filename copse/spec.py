@@ -96,10 +96,9 @@ DEVICES = {
     },
 }
 
-# The current-reuse core and its bias, as first simulated and with the bias
-# that tracks the core's own level
-CORES = {}
-CORES["first"] = {
+# The current-reuse core, and its bias as first simulated and as one that
+# tracks the core's own level
+SIGNAL = {
     # core
     "m1":   "nmos",
     "m2":   "nmos",
@@ -109,6 +108,10 @@ CORES["first"] = {
     "cm":   "cmim",
     "rf":   "rppd",
     "rg":   "rppd",
+}
+CORES = {}
+CORES["first"] = {
+    **SIGNAL,
     # reference
     "mn0":  "nmos",
     "mn1":  "nmos",
@@ -120,15 +123,7 @@ CORES["first"] = {
     "cvc":  "cmim",
 }
 CORES["tracking"] = {
-    # core
-    "m1":   "nmos",
-    "m2":   "nmos",
-    "mp":   "pmos",
-    "cp":   "cmim",
-    "rbp":  "rppd",
-    "cm":   "cmim",
-    "rf":   "rppd",
-    "rg":   "rppd",
+    **SIGNAL,
     # reference
     "mn0":  "nmos",
     "mn1":  "nmos",

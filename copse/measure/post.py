@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import os
 import pathlib
 import re
 
@@ -21,6 +22,14 @@ STEPS   = re.compile(r"^(ip3|p1db|split|contributions)_(\d+)(?:_(\d+))?\.txt$")
 # ------------------------------------------------------------------------------
 # Records
 # ------------------------------------------------------------------------------
+
+def environment(name):
+    """A value that signoff sets for a post script."""
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set; run this from a signoff bench")
+    return value
+
 
 def _sparameters(path):
     names = [f"{name}{part}" for name in SPAN for part in "ri"]
