@@ -34,11 +34,7 @@ def main(bench):
     else:
         raise MeasureError(f"no post script for bench {bench!r}")
 
-    for line in lines:
-        print(f"# {line}")
-    for name, value in figures.items():
-        for number in value if isinstance(value, list) else [value]:
-            print(f"{name} = {number:.6g}")
+    post.report(figures, lines)
 
 
 if __name__ == "__main__":

@@ -24,10 +24,7 @@ def main(bench):
     else:
         raise MeasureError(f"no study script for bench {bench!r}")
 
-    for line in lines:
-        print(f"# {line}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.report(figures, lines)
 
 
 if __name__ == "__main__":

@@ -23,6 +23,15 @@ STEPS   = re.compile(r"^(ip3|p1db|split|contributions)_(\d+)(?:_(\d+))?\.txt$")
 # Records
 # ------------------------------------------------------------------------------
 
+def report(figures, lines):
+    """Print notes as comments and each figure as 'name = number', a list once a value."""
+    for line in lines:
+        print(f"# {line}")
+    for name, value in figures.items():
+        for number in value if isinstance(value, list) else [value]:
+            print(f"{name} = {number:.6g}")
+
+
 def environment(name):
     """A value that signoff sets for a post script."""
     value = os.environ.get(name)
