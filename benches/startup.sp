@@ -3,7 +3,7 @@ startup bench of the block lna
 * startup.sp   supply current from zero bias, and after a supply step
 * ==============================================================================
 * Schematic study through signoff/study.toml. Every node starts at zero (uic)
-* and the supply ramps in tramp; 10 mV are added at tstep.
+* and the supply ramps in tramp; dvdd is added at tstep.
 
 * off-chip values, written by copse build from the spec
 .include $ROOT/build/benches/offchip.spice
@@ -11,6 +11,7 @@ startup bench of the block lna
 .param tramp = 1u
 .param tstep = 3u
 .param tstop = 4u
+.param dvdd  = 10m
 
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
@@ -21,7 +22,7 @@ startup bench of the block lna
 * IREF follows the supply, because a current into an unpowered block would
 * hold its diode up before the supply is there.
 
-vdd   vdd  0     dc {vdd} pwl(0 0 {tramp} {vdd} {tstep} {vdd} {tstep + 1n} {vdd + 0.01})
+vdd   vdd  0     dc {vdd} pwl(0 0 {tramp} {vdd} {tstep} {vdd} {tstep + 1n} {vdd + dvdd})
 bref  vdd  iref  i = {iref} * min(1, max(0, v(vdd) / {vdd}))
 xdut  rfin out iref vdd 0 lna
 

@@ -271,3 +271,65 @@ those of the Topology study unless named otherwise.
      - lna_ssf_tracking has a 150 um follower and a 330 um sink. Its gate level
        at ss_hot fills 1.05 of the 1.08 V and leaves the replica source 9 mV on
        the peak, so the row does not close (Section 3.5).
+
+4 Review of the candidates
+==========================
+
+The candidates of the Topology study were given, with the requirements and the
+plan, to one reviewer who had no part in them. The reviewer ran them on the
+schematic with decks of its own at the corners, the crossings and under
+mismatch. The five findings are listed below. None has a fix in the project
+yet, so each is covered by an open item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - ff devices with wcs passives: lna_pushpull has mu of 0.099 at 10.6 MHz
+       (-40 C, 1.32 V) and oscillates by itself during start-up, 0.49 V peak to
+       peak at the port with IDD swinging from 2.6 to 19 mA. At 27 C and 1.2 V a
+       100 mV supply step starts a 6.1 MHz oscillation.
+     - blocker
+     - lna_pushpull is not adopted in this form. Its cross-coupled bias loop
+       needs damping, the stability sweep must start near 1 MHz, and the
+       passives-against-transistors crossings must run on every candidate.
+     - Rejected in the Topology study, Section 5; the crossings stay open in
+       copse:study:crossings.
+   * - 24
+     - The chosen block lna_ssf draws 5.30 mA at ff, 85 C, 1.32 V, 5.05 mA at
+       ff, -40 C, 1.32 V with wcs passives, and 4.56 to 5.41 mA over 30
+       mismatch samples at ff_cold (sigma 0.22 mA), against 5 mA.
+     - major
+     - List the crossing now, then cut the follower current or hold it to IREF
+       before the corners are closed.
+     - copse:crossing:idd_fast_hot in signoff/pending.
+   * - 25
+     - The tap t of lna_ssf_tracking sits at 0.30 to 0.45 x instead of x / 4,
+       because xmp1 gives 3.1 to 11.4 uA more than xmn3 takes. d1 moves 20 mV
+       where x / 4 moves 49 mV, and xm2 misses by 10 mV at fast-hot 1.32 V.
+     - major
+     - Balance xmp1 and xmn3 from one leg with matched VDS, or buffer the tap.
+     - copse:study:topology.
+   * - 26
+     - 30 mismatch samples of lna_ssf_tracking: at ss_hot xmpr leaves
+       saturation on the peak in 6 samples (down to -12 mV), and at slow-cold
+       xmp reaches -6 mV and the sink 0.031 V.
+     - major
+     - Hold the headroom rows at about 2.5 sigma, with xmpr and xmp1 at lower
+       VDSAT and the sink sized for 0.1 V under mismatch.
+     - copse:study:topology.
+   * - 27
+     - The startup bench's 10 mV step leaves lna_pushpull at ff, 27 C, wcs quiet,
+       while 100 mV starts the oscillation of finding 23. IREF only follows
+       the supply and never arrives late.
+     - minor
+     - The step is a parameter (dvdd) and was run at 100 mV at the five corners
+       and fast-hot 1.32 V. A run with IREF late is not written.
+     - Topology study, Section 5; the late IREF stays open in
+       copse:study:topology.

@@ -879,9 +879,19 @@ The rules of the revised plan were checked by runs on each candidate as follows.
      - does not close with a 150 um follower at 1.08 V (Section 3.5)
 
 Ranked by IIP3 at ss_hot with its S21 gap to 13 dB, the candidates are
-lna_pushpull (-9.61 dBm, 2.37 dB short), lna_ssf_tracking (-11.11 dBm, 2.34 dB
-short), lna_ssf (-11.59 dBm, 0.69 dB short, and over the IDD row at fast-hot
-1.32 V) and lna_classa (-13.92 dBm, 4.26 dB short).
+lna_pushpull (-9.61 dBm, 2.37 dB short, and unstable with ff devices and wcs
+passives, Section 5), lna_ssf_tracking (-11.11 dBm, 2.34 dB short), lna_ssf
+(-11.59 dBm, 0.69 dB short, and over the IDD row at fast-hot 1.32 V) and
+lna_classa (-13.92 dBm, 4.26 dB short).
+
+The review of the candidates also found that the tap t of the tracking core
+sits at 0.30 to 0.45 x instead of x / 4, because xmp1 gives 3 to 11 uA more than
+xmn3 takes and the rest flows into the divider. d1 therefore moves only 20 mV
+over the conditions, and rule 18 is not met as drawn. Under 30 mismatch samples
+at ss_hot the replica source xmpr of the tracking core leaves saturation on the
+peak in 6 samples (down to -12 mV), and the sink keeps only 0.031 V at
+slow-cold, so the headroom rows must hold at about 2.5 sigma, not at the
+nominal point.
 
 5 Bias loop and start-up
 ========================
@@ -929,7 +939,17 @@ candidate, at ecd0ef7. The results are listed below.
      - 78 to 116
 
 No run latched at zero current. With the 1 us ramp the current follows the
-supply, so the 90 % time is set by the ramp. The super source follower's loop
+supply, so the 90 % time is set by the ramp. A 100 mV step (``--at tramp=10n
+--at dvdd=0.1`` at the five corners and fast-hot 1.32 V, at the commit that
+added dvdd) settles within 1 % in 420 to 532 ns on the super source followers
+and 211 to 318 ns on the others. The bench's time step is 1 ns, so it shows
+loops below a few hundred MHz, and the mu row covers 0.1 to 10 GHz only.
+
+The review of these candidates (Design review, Section 4) found that
+lna_pushpull oscillates at about 6 MHz with ff devices and wcs passives, a
+crossing that the locked corners cannot give: at -40 C and 1.32 V it starts
+oscillating by itself, and at 27 C and 1.2 V a 100 mV step starts it. That
+candidate is rejected in this form. The super source follower's loop
 and the cross-coupled followers settle in 80 to 190 ns after the step, through
 their 2 pF couplings and 20 kohm bias resistors.
 
