@@ -308,7 +308,9 @@ yet, so each is covered by an open item.
      - major
      - List the crossing now, then cut the follower current or hold it to IREF
        before the corners are closed.
-     - copse:crossing:idd_fast_hot in signoff/pending.
+     - copse:crossing:idd_fast_hot in signoff/pending. The 30 samples at ff_cold
+       were rerun in the project (``signoff sim signoff/lna.toml op --schematic
+       --samples 30 --corner ff_cold``) and gave the same 4.56 to 5.41 mA.
    * - 25
      - The tap t of lna_ssf_tracking sits at 0.30 to 0.45 x instead of x / 4,
        because xmp1 gives 3.1 to 11.4 uA more than xmn3 takes. d1 moves 20 mV

@@ -940,8 +940,7 @@ candidate, at ecd0ef7. The results are listed below.
 
 No run latched at zero current. With the 1 us ramp the current follows the
 supply, so the 90 % time is set by the ramp. A 100 mV step (``--at tramp=10n
---at dvdd=0.1`` at the five corners and fast-hot 1.32 V, at the commit that
-added dvdd) settles within 1 % in 420 to 532 ns on the super source followers
+--at dvdd=0.1`` at the five corners and fast-hot 1.32 V, at 8af518c) settles within 1 % in 420 to 532 ns on the super source followers
 and 211 to 318 ns on the others. The bench's time step is 1 ns, so it shows
 loops below a few hundred MHz, and the mu row covers 0.1 to 10 GHz only.
 
