@@ -308,7 +308,7 @@ yet, so each is covered by an open item.
      - major
      - List the crossing now, then cut the follower current or hold it to IREF
        before the corners are closed.
-     - copse:crossing:idd_fast_hot in signoff/pending. The 30 samples at ff_cold
+     - copse:study:crossings in signoff/pending. The 30 samples at ff_cold
        were rerun in the project (``signoff sim signoff/lna.toml op --schematic
        --samples 30 --corner ff_cold``) and gave the same 4.56 to 5.41 mA.
    * - 25
