@@ -294,7 +294,7 @@ from the run at 2878f23.
 The two-tone peak at -35 dBm per tone is 125 to 130 mV at x and 74 to 85 mV at
 OUT. xmpr is in triode already at DC at tt and sf. These misses stand as
 copse:study:topology in signoff/pending until the topology study mends the bias.
-The crossings outside the locked corners were not run.
+The crossings outside the locked corners are run in the Topology study.
 
 6 Hand checks and second routes
 ===============================
