@@ -8,6 +8,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+import tempfile
 
 from copse import bound, extract, fit, netlist, spec as specs
 
@@ -61,7 +62,12 @@ def build(arguments):
     command = [klayout, "-zz", "-r", str(ROOT / "copse" / "layout" / "tiler.py"),
                "-rd", f"root={ROOT}", "-rd", f"spec={arguments.spec}",
                "-rd", f"out={folder}", "-rd", f"cells={','.join(drawn)}"]
-    result = subprocess.run(command, env=environment)
+    # The kit's PCell library writes its preprocessed modules under fixed names
+    # in the temp folder, so two tilers at once (signoff builds its faults in
+    # parallel) overwrite each other's; each run gets a temp folder of its own.
+    with tempfile.TemporaryDirectory(prefix="copse-tiler-") as scratch:
+        environment["TMPDIR"] = scratch
+        result = subprocess.run(command, env=environment)
     if result.returncode != 0:
         print("copse build: the tiler failed", file=sys.stderr)
         return 1

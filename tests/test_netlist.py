@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import os
+import pathlib
 import shutil
+import subprocess
 
 import pytest
 
@@ -324,3 +326,22 @@ def test_block_option_refuses_a_central_cell(tmp_path, capsys):
     assert cli.main(["build", "--spec", str(SPEC), "--out", str(out), "--no-layout", "--block", "lna_m1"]) == 1
     assert "not a candidate" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_each_tiler_run_has_its_own_temp_folder(tmp_path, monkeypatch):
+    seen = []
+
+    def tiler(command, env):
+        seen.append(env["TMPDIR"])
+        assert pathlib.Path(env["TMPDIR"]).is_dir()
+        out = pathlib.Path(next(word for word in command if word.startswith("out="))[4:])
+        for name in ("lna_m1", "lna_cm", "lna_rf"):
+            (out / f"{name}.gds").write_bytes(b"")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(cli.subprocess, "run", tiler)
+    monkeypatch.setattr(cli.shutil, "which", lambda name: f"/usr/bin/{name}")
+    for _ in range(2):
+        assert cli.main(["build", "--spec", str(SPEC), "--out", str(tmp_path / "cells"),
+                         "--benches", str(tmp_path / "benches")]) == 0
+    assert len(set(seen)) == 2 and all(not pathlib.Path(folder).exists() for folder in seen)
