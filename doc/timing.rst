@@ -39,6 +39,9 @@ a fresh clone with an empty HOME.
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
      - 26431f5
      - 115 s
+   * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+     - 4e455bf
+     - 103 s
 
 The CI job holds the virtual environment's install, the tests, the build of the
 three central cells and of the block's schematic, and the whole sign-off run. The
