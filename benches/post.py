@@ -31,6 +31,12 @@ def main(bench):
         figures, lines = post.ip3(folder)
     elif bench == "p1db":
         figures, lines = post.p1db(folder)
+    elif bench == "split":
+        figures, lines = post.split(folder)
+    elif bench == "startup":
+        figures, lines = post.startup(folder, pathlib.Path(folder) / "run.log")
+    elif bench == "contributions":
+        figures, lines = post.contributions(folder, float(post.environment("SIGNOFF_TEMP")))
     else:
         raise MeasureError(f"no post script for bench {bench!r}")
 
@@ -39,7 +45,7 @@ def main(bench):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: post.py sp|noise|ip3|p1db")
+        sys.exit("usage: post.py sp|noise|ip3|p1db|split|startup|contributions")
     try:
         main(sys.argv[1])
     except (MeasureError, specs.SpecError) as error:
