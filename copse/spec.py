@@ -96,8 +96,8 @@ DEVICES = {
     },
 }
 
-# The current-reuse core, and its bias as first simulated and as one that
-# tracks the core's own level
+# The current-reuse core, and its bias as first simulated, as one that tracks
+# the core's own level, and as one that holds the core current to IREF
 SIGNAL = {
     # core
     "m1":   "nmos",
@@ -128,6 +128,35 @@ CORES["tracking"] = {
     "mn0":  "nmos",
     "mn1":  "nmos",
     "mp0":  "pmos",
+    "mn2":  "nmos",
+    "mq0":  "pmos",
+    # cascode gate from a tap of x and a VGS2 replica
+    "mp1":  "pmos",
+    "m2r":  "nmos",
+    "mn3":  "nmos",
+    "rv1":  "rppd",
+    "rv2":  "rppd",
+    "rc":   "rppd",
+    "cvc":  "cmim",
+}
+CORES["held"] = {
+    # core, the feedback DC-blocked
+    "m1":   "nmos",
+    "m2":   "nmos",
+    "mp":   "pmos",
+    "cp":   "cmim",
+    "rbp":  "rppd",
+    "cm":   "cmim",
+    "rf":   "rppd",
+    "cf":   "cmim",
+    "rg":   "rppd",
+    # input bias from a diode at the density of m1
+    "mnd":  "nmos",
+    "m2d":  "nmos",
+    "mpd":  "pmos",
+    "cg":   "cmim",
+    # reference, low density for the PMOS sources
+    "mn0":  "nmos",
     "mn2":  "nmos",
     "mq0":  "pmos",
     # cascode gate from a tap of x and a VGS2 replica

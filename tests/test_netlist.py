@@ -345,3 +345,41 @@ def test_each_tiler_run_has_its_own_temp_folder(tmp_path, monkeypatch):
         assert cli.main(["build", "--spec", str(SPEC), "--out", str(tmp_path / "cells"),
                          "--benches", str(tmp_path / "benches")]) == 0
     assert len(set(seen)) == 2 and all(not pathlib.Path(folder).exists() for folder in seen)
+
+
+# ------------------------------------------------------------------------------
+# Held core
+# ------------------------------------------------------------------------------
+
+def _candidate(name):
+    _, _, devices = _parse(netlist.render(DESIGN, DESIGN.cell(name)))
+    return {name: (" ".join(nodes), model) for name, nodes, model, _ in devices}
+
+
+@pytest.mark.parametrize("name", ["lna_ssf_held", "lna_pushpull_held"])
+def test_held_core_feedback_is_dc_blocked(name):
+    devices = _candidate(name)
+    assert devices["XRF"] == ("x xf VSS", "rppd")
+    assert devices["XCF"] == ("xf RFIN", "cap_cmim")
+    assert devices["XRBP"] == ("gp x VSS", "rppd")
+    assert devices["XRG"] == ("RFIN gd VSS", "rppd")
+
+
+@pytest.mark.parametrize("name", ["lna_ssf_held", "lna_pushpull_held"])
+def test_held_core_diode_is_a_finger_of_m1(name):
+    devices = _candidate(name)
+    assert devices["XMND"] == ("dd gd VSS VSS", "sg13_lv_nmos")
+    assert devices["XM2D"] == ("gd vc dd VSS", "sg13_lv_nmos")
+    assert devices["XMPD"] == ("gd pl VDD VDD", "sg13_lv_pmos")
+    cell = DESIGN.cell(name)
+    for key in ("finger_width", "length"):
+        assert cell["mnd"][key] == pytest.approx(cell["m1"][key]), key
+    assert cell["mnd"]["fingers"] == 1
+
+
+def test_held_core_has_no_pb():
+    for name in ("lna_ssf_held", "lna_pushpull_held"):
+        nodes = {node for line, _ in _candidate(name).values() for node in line.split()}
+        assert "pb" not in nodes and "pl" in nodes, name
+    assert _candidate("lna_pushpull_held")["XR5"] == ("g5 pl VSS", "rppd")
+    assert _candidate("lna_pushpull")["XR5"] == ("g5 pb VSS", "rppd")

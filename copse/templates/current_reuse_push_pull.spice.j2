@@ -1,6 +1,6 @@
 * {{ cell.name }}   current-reuse LNA core with complementary followers, candidate {{ cell.candidate }}
 * written by copse build from {{ source }}
-{%- from "lna_core.spice.j2" import place, core with context %}
+{%- from "lna_core.spice.j2" import place, core, source_bias with context %}
 .subckt {{ cell.name }} RFIN OUT IREF VDD VSS
 {{ core() }}
 
@@ -24,6 +24,6 @@
 
 * source into sp, driven from the pull-up drain
 {{- place("c5",  "d3n",  "g5") }}
-{{- place("r5",  "g5",   "pb",   "VSS") }}
+{{- place("r5",  "g5",   source_bias(), "VSS") }}
 {{- place("m5",  "sp",   "g5",   "VDD",  "VDD") }}
 .ends {{ cell.name }}

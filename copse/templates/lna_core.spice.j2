@@ -15,10 +15,47 @@
 {%- endmacro %}
 
 {#- Gate of the PMOS sources of the follower's replica -#}
-{%- macro source_bias() %}{{ "pl" if cell.core == "tracking" else "pb" }}{% endmacro %}
+{%- macro source_bias() %}{{ "pb" if cell.core == "first" else "pl" }}{% endmacro %}
 
 {%- macro core() %}
-{%- if cell.core == "tracking" %}
+{%- if cell.core == "held" %}
+* core, the feedback DC-blocked by xcf
+{{- place("m1",  "d1",   "RFIN", "VSS",  "VSS") }}
+{{- place("m2",  "x",    "vc",   "d1",   "VSS") }}
+{{- place("mp",  "x",    "gp",   "VDD",  "VDD") }}
+{{- place("cp",  "RFIN", "gp") }}
+{{- place("rbp", "gp",   "x",    "VSS") }}
+{{- place("cm",  "RFIN", "VSS") }}
+{{- place("rf",  "x",    "xf",   "VSS") }}
+{{- place("cf",  "xf",   "RFIN") }}
+{{- place("rg",  "RFIN", "gd",   "VSS") }}
+
+* input bias
+* xmnd is one finger of xm1 at its density, so xm1 carries its current
+* times the finger ratio. The diode is closed through the replica cascode
+* xm2d, so that xmnd sits at VDS = d1 as xm1 does; with VDS = VGS the ratio
+* fell to 56 to 70 of the 76 fingers over the corners.
+{{- place("mnd", "dd",   "gd",   "VSS",  "VSS") }}
+{{- place("m2d", "gd",   "vc",   "dd",   "VSS") }}
+{{- place("mpd", "gd",   "pl",   "VDD",  "VDD") }}
+{{- place("cg",  "gd",   "VSS") }}
+
+* reference, low density for the PMOS sources
+{{- place("mn0", "IREF", "IREF", "VSS",  "VSS") }}
+{{- place("mn2", "pl",   "IREF", "VSS",  "VSS") }}
+{{- place("mq0", "pl",   "pl",   "VDD",  "VDD") }}
+
+* cascode gate
+* xmn3 loses about 30 % to its low VDS = t, so xmp1 is sized to the current
+* xmn3 takes there and the replica leaves the tap t of the x divider alone.
+{{- place("mp1", "vcd",  "pl",   "VDD",  "VDD") }}
+{{- place("m2r", "vcd",  "vcd",  "t",    "VSS") }}
+{{- place("mn3", "t",    "IREF", "VSS",  "VSS") }}
+{{- place("rv1", "x",    "t",    "VSS") }}
+{{- place("rv2", "t",    "VSS",  "VSS") }}
+{{- place("rc",  "vcd",  "vc",   "VSS") }}
+{{- place("cvc", "vc",   "VSS") }}
+{%- elif cell.core == "tracking" %}
 * core
 {{- place("m1",  "d1",   "RFIN", "VSS",  "VSS") }}
 {{- place("m2",  "x",    "vc",   "d1",   "VSS") }}
