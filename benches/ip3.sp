@@ -15,10 +15,12 @@ ip3 bench of the block lna
 .param settle = 40n
 .param tmax   = 4p
 .param record = 10n
+.param loud   = 3
 
 .csparam settle = {settle}
 .csparam tmax   = {tmax}
 .csparam record = {record}
+.csparam loud   = {loud}
 .csparam rport  = {rport}
 
 * ------------------------------------------------------------------------------
@@ -55,7 +57,8 @@ let lower[1] = 1.8g
 let lower[2] = 2.6g
 let spacing = 0.1g
 
-* available power per tone, dBm
+* available power per tone, dBm; the first loud pairs also run at the higher
+* level, and a search that reads the slope of the lowest pair only sets loud = 1
 let levels = vector(2)
 let levels[0] = -40
 let levels[1] = -35
@@ -65,8 +68,12 @@ let stop = settle + record + 2 * tmax
 
 let i = 0
 while i < 3
+  let runs = 2
+  if i >= loud
+    let runs = 1
+  end
   let j = 0
-  while j < 2
+  while j < runs
     let fa = lower[i]
     let fb = lower[i] + spacing
     let level = levels[j]

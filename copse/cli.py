@@ -10,15 +10,10 @@ import subprocess
 import sys
 import tempfile
 
-from copse import bound, extract, fit, netlist, spec as specs
+from copse import bound, extract, fit, netlist, size, spec as specs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KLAYOUT_PATH = "{pdk_root}/ihp-sg13g2/libs.tech/klayout"
-
-# What is still to come, with the open item that tracks it in signoff/pending
-NOT_BUILT = {
-    "size":    "copse:size",
-}
 
 
 def _pdk_root():
@@ -90,12 +85,6 @@ def verify(arguments):
     return subprocess.run([signoff, "run", arguments.config], cwd=ROOT).returncode
 
 
-def not_built(arguments):
-    item = NOT_BUILT[arguments.command]
-    print(f"copse {arguments.command}: not built yet (open item {item} in signoff/pending)", file=sys.stderr)
-    return 2
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="copse", description="MFB-weighted sizing of a UWB LNA")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -125,16 +114,14 @@ def main(argv=None):
     fit.add_arguments(command)
     command.set_defaults(run=fit.main)
 
-    for name in NOT_BUILT:
-        command = commands.add_parser(name, help="not built yet")
-        command.set_defaults(run=not_built)
+    command = commands.add_parser("size", help="search a candidate of the block with ngspice in the loop")
+    size.add_arguments(command)
+    command.set_defaults(run=size.main)
 
-    arguments, extra = parser.parse_known_args(argv)
-    if extra and arguments.command not in NOT_BUILT:
-        parser.error(f"unrecognised arguments: {' '.join(extra)}")
+    arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (specs.SpecError, extract.ExtractError, bound.BoundError, fit.FitError) as error:
+    except (specs.SpecError, extract.ExtractError, bound.BoundError, fit.FitError, size.SizeError) as error:
         print(f"copse {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -17,6 +17,7 @@ PORTS = {
     "cmim_array":              ("TOP", "BOT"),
     "rppd_string":             ("A", "B", "VSS"),
     "current_reuse_ssf":       ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_ssf_resistor_fed": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
     "current_reuse_class_a":   ("RFIN", "OUT", "IREF", "VDD", "VSS"),
     "current_reuse_push_pull": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
 }
@@ -132,17 +133,20 @@ def render(spec, cell):
     return template.render(cell=_view(cell), source=spec.path)
 
 
-def offchip(spec):
-    """The benches' off-chip network as one .param line."""
+def offchip(spec, cell=None):
+    """The benches' off-chip network as one .param line, with the candidate's own La
+    and IREF where it has them."""
     values = spec.sections["offchip"]
-    series = 2 * math.pi * values["la_q_frequency"] * values["la"] / values["la_q"]
+    la = values["la"] if cell is None or cell.la is None else cell.la
+    iref = values["iref"] if cell is None or cell.iref is None else cell.iref
+    series = 2 * math.pi * values["la_q_frequency"] * la / values["la_q"]
     params = {
-        "la":     values["la"],
+        "la":     la,
         "rla":    series,
         "cblock": values["dc_block"],
         "cpad":   values["pad"],
         "rport":  values["port"],
-        "iref":   values["iref"],
+        "iref":   iref,
     }
     line = " ".join(f"{name}={units.spice(value)}" for name, value in params.items())
     return f"* off-chip network of the benches, written by copse build from {spec.path}\n.param {line}\n"
@@ -174,7 +178,7 @@ def write(spec, folder, benches=None, block=None):
         raise specs.SpecError(f"{chosen.name} is not a candidate of the block")
     texts[folder / "lna.spice"] = render(spec, chosen)
     if benches is not None:
-        texts[pathlib.Path(benches) / "offchip.spice"] = offchip(spec)
+        texts[pathlib.Path(benches) / "offchip.spice"] = offchip(spec, chosen)
         texts[pathlib.Path(benches) / "probes.spice"] = probes(spec, chosen)
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import resource
 import shutil
 import subprocess
 
@@ -66,16 +67,23 @@ def prepare(folder, kit):
     return folder
 
 
-def run(folder, deck, text):
-    """Run one deck in batch mode in its folder; raise on any sign of failure."""
+def run(folder, deck, text, memory=None):
+    """Run one deck in batch mode in its folder; raise on any sign of failure.
+
+    memory caps the run's address space in bytes, so that a transient whose step
+    collapses fails once it has stored that much instead of running on."""
     folder = pathlib.Path(folder)
     executable = shutil.which("ngspice")
     if executable is None:
         raise NgspiceError("ngspice is not on PATH")
     (folder / deck).write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    def cap():
+        resource.setrlimit(resource.RLIMIT_AS, (memory, memory))
+
     result = subprocess.run([executable, "-b", deck], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, preexec_fn=cap if memory else None)
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
     if result.returncode != 0:

@@ -150,20 +150,19 @@ CORES["held"] = {
     "rf":   "rppd",
     "cf":   "cmim",
     "rg":   "rppd",
-    # input bias from a diode at the density of m1
+    # PMOS gate level, a fixed drop under x
+    "rv0":  "rppd",
+    "mns":  "nmos",
+    # input bias, IREF into a diode at the density of m1
     "mnd":  "nmos",
     "m2d":  "nmos",
-    "mpd":  "pmos",
     "cg":   "cmim",
     # reference, low density for the PMOS sources
-    "mn0":  "nmos",
     "mn2":  "nmos",
     "mq0":  "pmos",
-    # cascode gate from a tap of x and a VGS2 replica
+    # cascode gate, a fixed drop plus a VGS2 replica
     "mp1":  "pmos",
     "m2r":  "nmos",
-    "mn3":  "nmos",
-    "rv1":  "rppd",
     "rv2":  "rppd",
     "rc":   "rppd",
     "cvc":  "cmim",
@@ -174,6 +173,20 @@ STAGES = {
     "current_reuse_ssf": {
         # follower replica
         "mpr":  "pmos",
+        "m3r":  "nmos",
+        "rr":   "rppd",
+        # follower
+        "c3":   "cmim",
+        "r3":   "rppd",
+        "m3":   "nmos",
+        "rd":   "rppd",
+        "c4":   "cmim",
+        "r4":   "rppd",
+        "m4":   "nmos",
+    },
+    "current_reuse_ssf_resistor_fed": {
+        # follower replica fed from VDD through a resistor
+        "rpr":  "rppd",
         "m3r":  "nmos",
         "rr":   "rppd",
         # follower
@@ -240,6 +253,8 @@ class Cell:
     kind: str
     values: dict
     core: str = ""
+    la: float = None
+    iref: float = None
 
     def __getitem__(self, key):
         return self.values[key]
@@ -396,7 +411,11 @@ def check(data, path="<spec>"):
             if core not in CORES:
                 errors.append(f"{where}: core {core!r} is not one of {', '.join(CORES)}")
                 continue
-            cells.append(Cell(name, kind, _instances(where, body, instances(kind, core), errors), core))
+            # a candidate sized with its own series inductor or reference carries it
+            own = {key: _check(where, key, body.pop(key), SECTIONS["offchip"][key], errors)
+                   for key in ("la", "iref") if key in body}
+            cells.append(Cell(name, kind, _instances(where, body, instances(kind, core), errors), core,
+                              own.get("la"), own.get("iref")))
             continue
         if kind not in CELL_KINDS:
             errors.append(f"{where}: kind {kind!r} is not one of {', '.join([*CELL_KINDS, *BLOCK_KINDS])}")

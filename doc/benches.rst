@@ -70,7 +70,8 @@ copse.measure.
      - nf_mfb_db, nf_spot_max_db
    * - ip3
      - .tran, pairs 0.90/1.00, 1.80/1.90 and 2.60/2.70 GHz, each pair alone, at
-       -40 and -35 dBm available per tone
+       -40 and -35 dBm available per tone (the parameter loud, 3 in sign-off,
+       is the number of pairs from the lowest that also run at -35 dBm)
      - iip3_min_dbm, and ip3_slope of each IM3 product
    * - p1db
      - .tran, one tone at 1.8 GHz at -30, -24, -21, -18, -15 and -12 dBm, typical
@@ -335,6 +336,10 @@ are listed below.
      - the same cubic, 1 dB under the gain at -30 dBm
      - within 0.1 dB
      - test_p1db_bench_on_the_cubic
+   * - the search's two-tone proxy
+     - the same cubic with loud = 1, four records
+     - within 0.2 dB, slopes 3.0
+     - test_two_tone_proxy_on_the_cubic
    * - saturation margins
      - VDS of the device against its node voltages, within 1 mV
      - xmp, xm2, xm4

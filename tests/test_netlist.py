@@ -361,25 +361,33 @@ def test_held_core_feedback_is_dc_blocked(name):
     devices = _candidate(name)
     assert devices["XRF"] == ("x xf VSS", "rppd")
     assert devices["XCF"] == ("xf RFIN", "cap_cmim")
-    assert devices["XRBP"] == ("gp x VSS", "rppd")
-    assert devices["XRG"] == ("RFIN gd VSS", "rppd")
+    assert devices["XRG"] == ("RFIN IREF VSS", "rppd")
 
 
 @pytest.mark.parametrize("name", ["lna_ssf_held", "lna_pushpull_held"])
-def test_held_core_diode_is_a_finger_of_m1(name):
+def test_held_core_pmos_gate_sits_a_drop_under_x(name):
     devices = _candidate(name)
-    assert devices["XMND"] == ("dd gd VSS VSS", "sg13_lv_nmos")
-    assert devices["XM2D"] == ("gd vc dd VSS", "sg13_lv_nmos")
-    assert devices["XMPD"] == ("gd pl VDD VDD", "sg13_lv_pmos")
+    assert devices["XRBP"] == ("gp xg VSS", "rppd")
+    assert devices["XRV0"] == ("x xg VSS", "rppd")
+    assert devices["XMNS"] == ("xg IREF VSS VSS", "sg13_lv_nmos")
+
+
+@pytest.mark.parametrize("name", ["lna_ssf_held", "lna_pushpull_held"])
+def test_held_core_diode_takes_iref_at_the_density_of_m1(name):
+    devices = _candidate(name)
+    assert devices["XMND"] == ("dd IREF VSS VSS", "sg13_lv_nmos")
+    assert devices["XM2D"] == ("IREF vc dd VSS", "sg13_lv_nmos")
     cell = DESIGN.cell(name)
     for key in ("finger_width", "length"):
         assert cell["mnd"][key] == pytest.approx(cell["m1"][key]), key
-    assert cell["mnd"]["fingers"] == 1
+    for mirror in ("mns", "mn2", "m4"):
+        assert cell[mirror]["length"] == pytest.approx(cell["mnd"]["length"]), mirror
 
 
-def test_held_core_has_no_pb():
+def test_held_core_has_no_pb_and_a_resistor_fed_replica():
     for name in ("lna_ssf_held", "lna_pushpull_held"):
         nodes = {node for line, _ in _candidate(name).values() for node in line.split()}
         assert "pb" not in nodes and "pl" in nodes, name
     assert _candidate("lna_pushpull_held")["XR5"] == ("g5 pl VSS", "rppd")
     assert _candidate("lna_pushpull")["XR5"] == ("g5 pb VSS", "rppd")
+    assert _candidate("lna_ssf_held")["XRPR"] == ("VDD b3 VSS", "rppd")

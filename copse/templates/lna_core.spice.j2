@@ -24,34 +24,36 @@
 {{- place("m2",  "x",    "vc",   "d1",   "VSS") }}
 {{- place("mp",  "x",    "gp",   "VDD",  "VDD") }}
 {{- place("cp",  "RFIN", "gp") }}
-{{- place("rbp", "gp",   "x",    "VSS") }}
+{{- place("rbp", "gp",   "xg",   "VSS") }}
 {{- place("cm",  "RFIN", "VSS") }}
 {{- place("rf",  "x",    "xf",   "VSS") }}
 {{- place("cf",  "xf",   "RFIN") }}
-{{- place("rg",  "RFIN", "gd",   "VSS") }}
+{{- place("rg",  "RFIN", "IREF", "VSS") }}
+
+* PMOS gate level
+* xmp's gate is fed at DC from xg, a fixed drop under x, so that x sits at
+* VDD - VSGp plus the drop and xmp keeps the same VSD at every supply.
+{{- place("rv0", "x",    "xg",   "VSS") }}
+{{- place("mns", "xg",   "IREF", "VSS",  "VSS") }}
 
 * input bias
-* xmnd is one finger of xm1 at its density, so xm1 carries its current
-* times the finger ratio. The diode is closed through the replica cascode
-* xm2d, so that xmnd sits at VDS = d1 as xm1 does; with VDS = VGS the ratio
-* fell to 56 to 70 of the 76 fingers over the corners.
-{{- place("mnd", "dd",   "gd",   "VSS",  "VSS") }}
-{{- place("m2d", "gd",   "vc",   "dd",   "VSS") }}
-{{- place("mpd", "gd",   "pl",   "VDD",  "VDD") }}
-{{- place("cg",  "gd",   "VSS") }}
+* IREF itself feeds xmnd, fingers of xm1 at its density, so xm1 carries IREF
+* times the finger ratio. The diode is closed through the replica cascode xm2d,
+* so that xmnd sits at VDS = d1 as xm1 does. The NMOS mirrors take the same
+* 0.165 um length, as a PMOS-fed diode moved 1.54x with VDD.
+{{- place("mnd", "dd",   "IREF", "VSS",  "VSS") }}
+{{- place("m2d", "IREF", "vc",   "dd",   "VSS") }}
+{{- place("cg",  "IREF", "VSS") }}
 
 * reference, low density for the PMOS sources
-{{- place("mn0", "IREF", "IREF", "VSS",  "VSS") }}
 {{- place("mn2", "pl",   "IREF", "VSS",  "VSS") }}
 {{- place("mq0", "pl",   "pl",   "VDD",  "VDD") }}
 
 * cascode gate
-* xmn3 loses about 30 % to its low VDS = t, so xmp1 is sized to the current
-* xmn3 takes there and the replica leaves the tap t of the x divider alone.
+* vc = t + VGS2, with t a fixed drop on xrv2, so d1 stays near t at every
+* supply and under the diode's VGS by more than xm2d's VDSsat.
 {{- place("mp1", "vcd",  "pl",   "VDD",  "VDD") }}
 {{- place("m2r", "vcd",  "vcd",  "t",    "VSS") }}
-{{- place("mn3", "t",    "IREF", "VSS",  "VSS") }}
-{{- place("rv1", "x",    "t",    "VSS") }}
 {{- place("rv2", "t",    "VSS",  "VSS") }}
 {{- place("rc",  "vcd",  "vc",   "VSS") }}
 {{- place("cvc", "vc",   "VSS") }}

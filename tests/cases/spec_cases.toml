@@ -402,3 +402,37 @@ place  = "cell lna_classa"
 key    = "core"
 value  = "first"
 error  = "cell lna_classa: missing instance 'mcd' (nmos)"
+
+# ------------------------------------------------------------------------------
+# A candidate's own series inductor
+# ------------------------------------------------------------------------------
+
+[[case]]
+place = "cell lna_ssf_held"
+key   = "la"
+value = "2.6n"
+error = ""
+
+[[case]]
+place = "cell lna_ssf_held"
+key   = "la"
+value = "101n"
+error = "cell lna_ssf_held.la = '101n': must lie from 0 to 100n"
+
+[[case]]
+place = "cell lna_ssf_held"
+key   = "la"
+value = "2.6nH"
+error = "is not a number with a SPICE suffix"
+
+[[case]]
+place = "cell lna_ssf_held"
+key   = "iref"
+value = "200u"
+error = ""
+
+[[case]]
+place = "cell lna_ssf_held"
+key   = "iref"
+value = "20m"
+error = "cell lna_ssf_held.iref = '20m': must lie from 100n to 10m"

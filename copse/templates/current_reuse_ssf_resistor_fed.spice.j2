@@ -1,0 +1,22 @@
+* {{ cell.name }}   current-reuse LNA core with a super source follower and a resistor-fed replica, candidate {{ cell.candidate }}
+* written by copse build from {{ source }}
+{%- from "lna_core.spice.j2" import place, core with context %}
+.subckt {{ cell.name }} RFIN OUT IREF VDD VSS
+{{ core() }}
+
+* follower replica
+* A resistor from VDD feeds the replica, so the follower's gate level spends no
+* VSDsat of a PMOS source and rises with the supply, away from the sink.
+{{- place("rpr", "VDD",  "b3",   "VSS") }}
+{{- place("m3r", "b3",   "b3",   "s3r",  "VSS") }}
+{{- place("rr",  "s3r",  "VSS",  "VSS") }}
+
+* follower
+{{- place("c3",  "x",    "g3") }}
+{{- place("r3",  "g3",   "b3",   "VSS") }}
+{{- place("m3",  "d3",   "g3",   "OUT",  "VSS") }}
+{{- place("rd",  "VDD",  "d3",   "VSS") }}
+{{- place("c4",  "d3",   "g4") }}
+{{- place("r4",  "g4",   "IREF", "VSS") }}
+{{- place("m4",  "OUT",  "g4",   "VSS",  "VSS") }}
+.ends {{ cell.name }}

@@ -51,9 +51,14 @@ The `copse` command reads files and writes files, so each step can be rerun alon
 | `copse extract` | built | device tables per corner in `build/extract/`, the model fit, four second-route checks and the induced gate noise decision |
 | `copse bound` | built | the optimum-network NF of eq. (24) over the pulse spectrum and over the band, its rho sweep and the optimum network |
 | `copse fit` | built | the series-L shunt-C network, its gap to the bound and the S11 that its La allows |
-| `copse size` | open | sizing of the whole block with ngspice in the loop |
+| `copse size ATTEMPT` | built for the topology attempts | a search (optuna, fixed seed, trials by count) over the sizes that `specs/attempts.toml` names for one candidate, with ngspice in the loop at tt, ss_hot, ff_cold and fast-hot 1.32 V; every margin of the sizing is a hard constraint, and the objective is IIP3 at ss_hot or the worst NF_mfb |
 
-A command that is not built yet exits with status 2 and names its open item.
+`copse size` runs the benches op, sp and noise at each condition and the ip3
+bench at ss_hot with only its lowest pair at the higher level. Each trial has
+its own run folders, and `--jobs N` runs N trials at once. The trials go to
+`build/size/ATTEMPT/trials.csv`, and the best point is printed with its figures.
+The sizing against NF_mfb started from the fit, and the spot and flat
+objectives, are not built yet (open item copse:size).
 
 `make extract` runs `copse extract --device sg13_lv_nmos --L 0.13u --corners
 cornerMOSlv` at every corner of the specification table. It needs ngspice and
