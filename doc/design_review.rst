@@ -74,8 +74,12 @@ or the open item under which that test is still to come.
        of the fitted La with any shunt R and C and says when it misses the s11
        row (test_best_s11_against_a_grid,
        test_best_s11_against_the_design_review; Series-L shunt-C fit against
-       the bound, Section 6).
-       Row s11 and the sizing runs remain open (lna:spec:s11 and copse:size).
+       the bound, Section 6). La is a variable of every search of copse size,
+       held between 2.2 and 4.5 nH with S11 of -11.5 dB a hard constraint at
+       tt, ss_hot, ff_cold and fast-hot 1.32 V (``copse size ssf_first``,
+       ``ssf_held``, ``pushpull_held`` and ``ssf_held_wide``; Topology study,
+       Section 6), and each candidate carries its own La. Row s11 on the
+       layout remains open (lna:spec:s11).
    * - 6
      - For W = 10 um the intrinsic cgs is 3.19 fF but overlaps and Miller bring the
        gate load to about 16.7 fF, so a bound on cgs alone is four times too

@@ -952,11 +952,148 @@ candidate is rejected in this form. The super source follower's loop
 and the cross-coupled followers settle in 80 to 190 ns after the step, through
 their 2 pF couplings and 20 kohm bias resistors.
 
-6 Attempts and what they show
-=============================
+6 Attempts at IIP3 and S21 together
+===================================
 
-The attempts behind the tracking core and the output stages are recorded below
-with their figures at ss_hot, from runs in scratch copies of the project.
+6.1 Search
+----------
+
+Each attempt is a search by ``copse size ATTEMPT`` over the sizes that
+specs/attempts.toml names for one candidate, with a fixed seed and a fixed
+number of trials (optuna TPE, trials asked in batches of four and told in order,
+so a rerun repeats them). Every trial is run on the schematic with the benches
+of the sign-off configuration at four conditions. The hard constraints are the
+locked rows with the sizing margins, and the objective is IIP3 at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - benches
+     - constraints
+   * - tt, ss_hot, ff_cold, fast-hot 1.32 V
+     - op, sp, noise
+     - S21 at least 13 dB, S11 at most -11.5 dB, NF_mfb at most 3.6 dB, IDD at
+       most 4.7 mA, mu at least 1
+   * - ss_hot
+     - ip3 with all three pairs at -40 dBm and only the 0.90/1.00 GHz pair also
+       at -35 dBm (``loud = 1``), 40 ns settle, 4 ps step
+     - IIP3 is the objective; the IM3 slope of that pair within 2.8 to 3.2
+   * - ss_hot, fast-hot 1.32 V and slow-cold
+     - margins (the -35 dBm peak of the 0.90/1.00 GHz pair)
+     - every transistor above 0 V and the sink above 0.1 V (not in attempt 1)
+
+La is a variable of every search, held between 2.2 and 4.5 nH, above which no
+shunt R and C at the gate meets S11, and each trial meets S11 with its 1.5 dB
+margin or is counted short. A point is ranked first by whether it meets every
+constraint, then by its total shortfall (dB, mA and V added), then by IIP3.
+
+The search's runs and the sign-off's runs were compared at one point. For
+lna_ssf as the spec gives it, ``copse size``'s runner read S21 12.311 dB, NF_mfb
+3.684 dB, IDD 4.208 mA and IIP3 -11.593 dBm at ss_hot, and S21 14.173 dB, S11
+-11.411 dB, NF_mfb 2.245 dB, IDD 4.984 mA and mu 1.586 at ff_cold. ``signoff
+sim signoff/lna.toml op sp noise ip3 --schematic --samples 0`` read the same
+figures to the last digit printed. The search's decks start .op with gmin
+stepping (``.option noopiter``). On the held core the direct Newton step met a
+singular matrix at the DC-blocked feedback node xf in 38 of 180 trials of a
+first run of attempt 3, and the run with the option reads the same S-parameters
+to 1e-8 on a trial that met it. Each run is capped at 512 MB, because one trial
+of a first run of attempt 2 held a transient whose step collapsed until it had
+stored a gigabyte. Both first runs were stopped and rerun, and their trials are
+not used.
+
+6.2 Attempt 1: the first core (ssf_first)
+-----------------------------------------
+
+The first attempt searches lna_ssf, the self-biased first core with the super
+source follower, over 15 sizes: xm1 (fingers and length), xm2, xmp, the PMOS
+reference width (the core current), the PMOS gate coupling and its resistor
+(the high-pass that shapes the gain), Cm, RF, RG, the cascode-gate resistor, the
+follower, its drain resistor, the sink and La. It ran 180 trials with seed 13
+(``copse size ssf_first --jobs 3``, at 72953e2), without the saturation margins.
+
+Three trials meet every constraint. The best, trial 159, reads IIP3 -14.15 dBm
+at ss_hot with S21 13.20 dB there, 7.15 dB short of -7 dBm and 6.15 dB short of
+the row. NF_mfb was short in 151 trials and IDD in 109, and every trial that met
+both also met S21, so the noise margin and the current held at fast-hot 1.32 V
+fix the point. Meeting them takes a wide, short xm1 (48 fingers at 0.15 um) at
+low current (3.67 mA at ss_hot, 4.70 mA at fast-hot 1.32 V), and the low
+overdrive costs the core 3.2 dB of IIP3 against lna_ssf (core alone -11.65 dBm
+against -8.46 dBm at ss_hot).
+
+6.3 The held core
+-----------------
+
+Attempts 2 to 4 run on a third core, held, drawn for the first direction of the
+plan: branches held to IREF. IREF flows into xmnd, fingers of xm1 at its length
+and density, closed through a replica cascode xm2d so that it sits at xm1's
+VDS, and RFIN takes the diode's gate level through RG. xm1 therefore carries
+IREF times the finger ratio at every condition, and the sink and the other
+NMOS mirrors take the same diode and length. RF is DC-blocked by xcf (4 pF).
+xmp's gate is fed at DC from xg, a fixed drop under x (the current of xmns in
+xrv0), so xmp sits at VSD = VSG less the drop at every supply, and x at VDD -
+VSG plus the drop. The cascode gate is a fixed drop on xrv2 plus a VGS2
+replica. On lna_ssf_held the follower's replica is fed from VDD through a
+resistor, because a PMOS source there left 0.08 V for its own VSDsat at ss_hot.
+
+Two earlier forms of this core were drawn and dropped. With the diode fed from
+the low-density PMOS reference, whose NMOS mirror sits at VDD - VSG, the core
+current still moved 1.54 times over the conditions (1.62 mA at slow-cold to 2.50
+mA at fast-hot 1.32 V), as on the tracking core. With xmp diode-connected at DC
+to x itself, x sat at VDD - VSG (0.47 V at ss_hot), and xm2 was out of
+saturation at ss_hot before any signal. With IREF into the diode, the first sizes
+of lna_ssf_held carried 2.52 to 2.66 mA in the core and 1.86 to 2.00 mA in the
+follower over the five corners and the three crossings, against 1.5 times on
+the other cores. These currents were read from a scratch operating-point deck
+with the kit's models at each condition, not from a bench.
+
+6.4 Attempt 2: held core, super source follower (ssf_held)
+-----------------------------------------------------------
+
+The second attempt searches lna_ssf_held over 17 sizes: xm1 and the diode (the
+core current), xm2, xmp, the PMOS gate coupling and its resistor, Cm, RF, RG,
+the drops on xrv0 and xrv2, the replica's two resistors, the follower, its drain
+resistor, the sink and La. It ran 180 trials with seed 17 (``copse size
+ssf_held --jobs 4``, at 72953e2), with the saturation margins.
+
+No trial meets every constraint, and every trial misses the headroom. The best,
+trial 147, is short by 0.21 in all: S21 12.93 dB at fast-hot 1.32 V, IDD 4.77 mA
+there, and 0.07 V of headroom (xm2 47 mV out of saturation on the peak and the
+sink at 0.057 V at ss_hot). It reads IIP3 -11.60 dBm at ss_hot with S21 13.52
+dB, 4.60 dB short of -7 dBm and 3.60 dB short of the row. At equal S21 it is
+2.5 dB better than attempt 1, because ss_hot keeps its current (4.32 mA against
+4.77 mA at fast-hot 1.32 V) and the core alone reaches -9.29 dBm there.
+
+Over 30 mismatch samples at tt its supply current spans 4.15 to 5.07 mA (sigma
+0.221 mA), over the idd_mc row, because the core and the sink are mirrored 23
+and 17 times from a diode of 1.2 um2. Doubling IREF and the diode brought the
+sigma to 0.165 mA at 4.86 mA (``signoff sim signoff/lna.toml op --schematic
+--corner tt`` in a scratch copy), and attempt 4 starts there.
+
+6.5 Attempt 3: held core, complementary followers (pushpull_held)
+-----------------------------------------------------------------
+
+The third attempt searches lna_pushpull_held, the held core with an NMOS and a
+PMOS follower, each with its own sink or source and the drains cross-coupled, so
+neither follower stacks two gate-source drops. It varies 19 sizes: the core's
+as in attempt 2, both followers, their drain resistors, the PMOS follower's
+coupling to OUT, the sink and the source, and La. It ran 180 trials with seed 19
+(``copse size pushpull_held --jobs 4``, at 72953e2).
+
+No trial meets every constraint. The best, trial 169, is short by 1.63: IDD
+5.74 mA at fast-hot 1.32 V, headroom 0.17 V, S21 12.59 dB at fast-hot 1.32 V and
+mu 0.994 at ff_cold. It reads IIP3 -12.96 dBm at ss_hot with S21 12.68 dB. The
+NMOS follower's gate is held at VDD through its 20 kohm resistor, so OUT moves
+with VDD and the sink's current with it, and both followers together need more
+current than the row leaves. The stage after the core costs only 0.6 dB of IIP3
+at ss_hot, but the core alone reads -12.33 dBm, because the search bought S21
+with core gain.
+
+6.11 Earlier trials by hand
+--------------------------
+
+Before the searches, the tracking core and the output stages were tried by hand
+in scratch copies of the project. Their figures at ss_hot are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -984,9 +1121,4 @@ with their figures at ss_hot, from runs in scratch copies of the project.
    * - cross-coupled, 60/70 um with 200 ohm and 5 pF
      - S21 11.00 dB, but mu 0.72 at ff_cold and an oscillation in the two-tone run
 
-The binding constraint is the current spread. A servo that compares a 1/N
-replica of the core stack with an IREF diode at xm1's density and drives pb
-would hold the core current over the corners. It was estimated, not run, to free
-0.4 to 0.5 mA for ss_hot, about 1 to 1.5 dB of S21, and it would need the loop
-and start-up runs of Section 5. The core's own IM3 at ss_hot must also fall by
-about 1 dB before any stage can meet -8 dBm there.
+

@@ -71,7 +71,7 @@ def test_noise_routes_agree_on_the_pad(tmp_path):
 
 
 def test_noise_routes_agree_on_the_block(tmp_path, block):
-    offchip = netlist.offchip(DESIGN)
+    offchip = netlist.offchip(DESIGN, DESIGN.block)
     bench = post.noise_figures(benchrun.run(tmp_path / "sp", "noise", block, offchip), START, STOP, SIGMA, 27.0)
     route = post.noise_route(benchrun.run(tmp_path / "route", "noise_route", block, offchip,
                                           params={"tcircuit": 27}), START, STOP, SIGMA, PORT)

@@ -117,8 +117,9 @@ def test_rppd_string_is_one_chain():
 # Block lna
 # ------------------------------------------------------------------------------
 
-def _block(design=DESIGN):
-    _, ports, devices = _parse(netlist.render(design, design.cell("lna")))
+def _block(design=DESIGN, name="lna_ssf"):
+    """The first schematic, lna_ssf, unless another candidate is named."""
+    _, ports, devices = _parse(netlist.render(design, design.cell(name)))
     return ports, {name: (nodes, model, params) for name, nodes, model, params in devices}
 
 
@@ -135,7 +136,7 @@ def test_block_instances_and_nodes():
 
 
 def test_block_holds_kit_devices_only():
-    text = netlist.render(DESIGN, DESIGN.cell("lna"))
+    text = netlist.render(DESIGN, DESIGN.cell("lna_ssf"))
     lines = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
     assert len(lines) == len(BLOCK)
     for line in lines:
@@ -145,9 +146,10 @@ def test_block_holds_kit_devices_only():
         assert not any(word.lower().startswith("m=") for word in words), line
 
 
-def test_block_sizes_follow_the_spec():
-    _, devices = _block()
-    cell = DESIGN.cell("lna")
+@pytest.mark.parametrize("name", ["lna_ssf", "lna"])
+def test_block_sizes_follow_the_spec(name):
+    _, devices = _block(name=name)
+    cell = DESIGN.cell(name)
     for key, values in cell.values.items():
         _, model, params = devices["X" + key.upper()]
         width, length = units.parse(params["w"]), units.parse(params["l"])
@@ -216,7 +218,8 @@ def test_build_writes_the_block_and_offchip_without_layout(tmp_path, capsys):
     # no --no-layout: a block alone must not start the tiler
     assert cli.main(["build", "--spec", str(SPEC), "--out", str(out), "--benches", str(benches), "lna"]) == 0
     assert (out / "lna.spice").read_text() == netlist.render(DESIGN, DESIGN.cell("lna"))
-    assert (benches / "offchip.spice").read_text() == netlist.offchip(DESIGN)
+    assert (benches / "offchip.spice").read_text() == netlist.offchip(DESIGN, DESIGN.block)
+    assert "iref=200u" in netlist.offchip(DESIGN, DESIGN.block) and "iref=100u" in netlist.offchip(DESIGN)
     assert not list(out.glob("*.gds"))
     assert f"wrote {benches / 'offchip.spice'}" in capsys.readouterr().out
 
@@ -254,7 +257,7 @@ def test_passives_simulate_to_the_spec(tmp_path):
     ngspice.run(folder, "deck.spice", "\n".join(deck) + "\n")
     simulated = ngspice.read_table(folder / "op.txt", [f"r_{key}" for key in resistors])
     simulated.update(ngspice.read_table(folder / "ac.txt", [f"c_{key}" for key in capacitors]))
-    cell = DESIGN.cell("lna")
+    cell = DESIGN.cell("lna_ssf")
     for key in resistors:
         assert simulated[f"r_{key}"][0] == pytest.approx(cell[key]["resistance"], rel=0.01), key
     for key in capacitors:

@@ -47,12 +47,14 @@ def test_shipped_spec_loads():
     assert [cell.name for cell in design.cells] == ["lna_m1", "lna_cm", "lna_rf", "lna_ssf", "lna_pushpull",
                                                      "lna_ssf_tracking", "lna_classa", "lna_ssf_held",
                                                      "lna_pushpull_held", "lna_ssf_first_best",
-                                                     "lna_ssf_held_best", "lna_pushpull_held_best"]
-    assert design.block.name == "lna_ssf"
+                                                     "lna_ssf_held_best", "lna_pushpull_held_best",
+                                                     "lna_ssf_held_wide_best"]
+    assert design.block.name == "lna_ssf_held_wide_best"
     assert design.sections["band"]["start"] == pytest.approx(0.8e9)
     assert design.cell("lna_m1")["finger_width"] == pytest.approx(5e-6)
     assert design.cell("lna")["m1"]["length"] == pytest.approx(0.165e-6)
-    assert sorted(design.cell("lna").values) == sorted(specs.instances("current_reuse_ssf", "first"))
+    assert sorted(design.cell("lna").values) == sorted(specs.instances("current_reuse_ssf_resistor_fed", "held"))
+    assert sorted(design.cell("lna_ssf").values) == sorted(specs.instances("current_reuse_ssf", "first"))
     assert sorted(design.cell("lna_ssf_held").values) == sorted(specs.instances("current_reuse_ssf_resistor_fed", "held"))
 
 
