@@ -10,9 +10,9 @@ pulse, a doublet with sigma = 0.1592 ns over 0.8 to 2.8 GHz:
 
 The figure follows "Low-Noise Amplifier Design for Ultrawideband Radio", Section II-D.
 The first block is a 1.2 V LNA with shunt resistive feedback, a shunt cap_cmim at
-the gate, a 50 ohm follower test output and mirror bias. Its first schematic is a
-current-reuse core (an NMOS input with a PMOS on the same current and an NMOS
-cascode) and a super source follower. Its series inductor is off-chip.
+the gate, a 50 ohm follower test output and mirror bias. It is a current-reuse core (an NMOS input with a PMOS on the same
+current and an NMOS cascode) whose branches are mirrored from IREF, and a super
+source follower. Its series inductor is off-chip.
 
 ## 1 Set-up and use
 
@@ -74,17 +74,19 @@ optimum-network bound, series-L shunt-C fit) hold their results.
 
 ## 3 Cells and block
 
-The block lna is the current-reuse core with a super source follower, written by
-the netlister from the sizes in `specs/uwb_rx.toml` (ports RFIN, OUT, IREF, VDD,
-VSS). The spec holds four candidates of the block (lna_ssf, lna_ssf_tracking,
-lna_classa, lna_pushpull), and its key `block.lna` chooses the one written as
-`build/cells/lna.spice`; `copse build --block NAME` writes another. It has a schematic and benches, and no layout yet. It is tiled later from
+The block lna is the held current-reuse core with a super source follower
+(candidate lna_ssf_held_wide_best, the best point of the search ssf_held_wide),
+written by the netlister from the sizes in `specs/uwb_rx.toml` (ports RFIN, OUT,
+IREF, VDD, VSS). The spec holds every candidate of the topology study and the
+best point of each search, and its key `block.lna` chooses the one written as
+`build/cells/lna.spice`; `copse build --block NAME` writes another. A candidate
+may carry its own La and IREF, which go into `build/benches/offchip.spice`. It has a schematic and benches, and no layout yet. It is tiled later from
 central cells whose sizes are given in the same spec. The spec is checked before
 anything is written, so a garbled spec writes nothing.
 
 | cell | kind | ports | first size |
 |---|---|---|---|
-| lna | current-reuse core, super source follower | RFIN OUT IREF VDD VSS | the plan's starting point, 4.2 to 5.0 mA |
+| lna | held current-reuse core, super source follower | RFIN OUT IREF VDD VSS | 4.3 to 4.6 mA at the five corners, IREF 200 uA |
 | lna_m1 | unit-finger sg13_lv_nmos array, one dummy finger a side, ptap ring | D G S VSS | 40 fingers of 5 um, L = 0.13 um |
 | lna_cm | cap_cmim unit array | TOP BOT | 2 x 2 units of 5 x 5 um |
 | lna_rf | rppd string with bar 0, ptap ring | A B VSS | 2 segments of 2 x 1.4 um |
