@@ -168,6 +168,17 @@ CORES["held"] = {
     "cvc":  "cmim",
 }
 
+# The super source follower, after its replica
+FOLLOWER = {
+    "c3":   "cmim",
+    "r3":   "rppd",
+    "m3":   "nmos",
+    "rd":   "rppd",
+    "c4":   "cmim",
+    "r4":   "rppd",
+    "m4":   "nmos",
+}
+
 # The output stage of each candidate
 STAGES = {
     "current_reuse_ssf": {
@@ -175,28 +186,14 @@ STAGES = {
         "mpr":  "pmos",
         "m3r":  "nmos",
         "rr":   "rppd",
-        # follower
-        "c3":   "cmim",
-        "r3":   "rppd",
-        "m3":   "nmos",
-        "rd":   "rppd",
-        "c4":   "cmim",
-        "r4":   "rppd",
-        "m4":   "nmos",
+        **FOLLOWER,
     },
     "current_reuse_ssf_resistor_fed": {
         # follower replica fed from VDD through a resistor
         "rpr":  "rppd",
         "m3r":  "nmos",
         "rr":   "rppd",
-        # follower
-        "c3":   "cmim",
-        "r3":   "rppd",
-        "m3":   "nmos",
-        "rd":   "rppd",
-        "c4":   "cmim",
-        "r4":   "rppd",
-        "m4":   "nmos",
+        **FOLLOWER,
     },
     "current_reuse_class_a": {
         # follower replica
