@@ -59,10 +59,10 @@ study: venv
 	mkdir -p build/study
 	$(PYTHON) -m copse build --spec $(SPEC) --no-layout --block $(CANDIDATE)
 	{ signoff sim signoff/lna.toml op sp noise ip3 --schematic -j $(JOBS); \
-	  signoff sim signoff/study.toml margins contributions split gains --schematic --samples 0 -j $(JOBS); \
+	  signoff sim signoff/study.toml lowband margins contributions split gains --schematic --samples 0 -j $(JOBS); \
 	  signoff sim signoff/study.toml startup --schematic --samples 0 -j $(JOBS) --at tramp=10n,1u; \
 	  for crossing in $(CROSSINGS); do \
-	    signoff sim signoff/study.toml op sp noise ip3 margins contributions split gains \
+	    signoff sim signoff/study.toml op sp lowband noise ip3 margins contributions split gains \
 	      --schematic --samples 0 -j $(JOBS) $$crossing; \
 	    signoff sim signoff/study.toml startup --schematic --samples 0 -j $(JOBS) --at tramp=10n,1u $$crossing; \
 	  done; } 2>&1 | tee build/study/$(CANDIDATE).txt

@@ -25,6 +25,8 @@ def main(bench):
     lines = []
     if bench == "sp":
         figures = post.sp(folder, start, stop)
+    elif bench == "lowband":
+        figures = post.lowband(folder)
     elif bench == "noise":
         figures = post.noise_figures(folder, start, stop, sigma, float(post.environment("SIGNOFF_TEMP")))
     elif bench == "ip3":
@@ -45,7 +47,7 @@ def main(bench):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: post.py sp|noise|ip3|p1db|split|startup|contributions")
+        sys.exit("usage: post.py sp|lowband|noise|ip3|p1db|split|startup|contributions")
     try:
         main(sys.argv[1])
     except (MeasureError, specs.SpecError) as error:

@@ -296,8 +296,9 @@ from the run at 2878f23.
      - 0.031
 
 The two-tone peak at -35 dBm per tone is 125 to 130 mV at x and 74 to 85 mV at
-OUT. xmpr is in triode already at DC at tt and sf. These misses stand as
-copse:study:topology in signoff/pending until the topology study mends the bias.
+OUT. xmpr is in triode already at DC at tt and sf. The Topology study replaced
+this block, and the saturation misses of the chosen block are listed there
+(Section 7) and in signoff/pending.
 The crossings outside the locked corners are run in the Topology study.
 
 6 Hand checks and second routes

@@ -36,8 +36,9 @@ or the open item under which that test is still to come.
        gain-bandwidth line at 2.8 GHz.
      - The S21 budget of each candidate from the gains bench at ss_hot and the
        three crossings, with the 2.8 GHz line of the core (Topology study,
-       Section 3.1). No candidate closes it with the IDD row held at fast-hot
-       1.32 V (copse:study:topology).
+       Section 3.1), and of the best point of each search (Section 6.8). The
+       chosen block reaches 13.78 dB at ss_hot with IDD held to 4.68 mA at
+       fast-hot 1.32 V (Topology study, Section 8).
    * - 3
      - NF_mfb of 3.8 and 4.3 dB at 85 C become 4.36 and 4.90 dB once referred to
        290 K.
@@ -49,8 +50,10 @@ or the open item under which that test is still to come.
        The .noise route with the source held at 290 K agrees within 0.2 dB on
        the pad and on the block at tt (test_noise_routes_agree_on_the_pad,
        test_noise_routes_agree_on_the_block). Row nf_mfb is met on the schematic
-       at 3.68 dB (ss_hot); the per-contributor budget and the layout stay open
-       (lna:spec:nf_mfb, copse:study:topology).
+       at 3.32 dB (ss_hot) with 0.4 dB of margin as a constraint of every
+       search (Topology study, Section 6.1); the per-contributor budget is in
+       Section 3.3 of that study for the first candidates, and the layout stays
+       open (lna:spec:nf_mfb).
    * - 4
      - At -25 dBm per tone the follower's sink cuts off and the IM3 slope reads 3.5
        to 3.6, and IIP3 has no budget.
@@ -58,12 +61,12 @@ or the open item under which that test is still to come.
      - Two levels (-40 and -35 dBm per tone) inside the 3:1 region, one tone pair a
        run, the binding row ip3_slope, and an IIP3 line per stage.
      - The ip3 bench runs each pair alone at -40 and -35 dBm per tone, and row
-       ip3_slope judges each of the six IM3 products (3.03 to 3.13 on the
+       ip3_slope judges each of the six IM3 products (3.00 to 3.11 on the
        schematic). The cubic stand-in reads IIP3 within 0.2 dB of
        sqrt(4 a1 / (3 a3)) and slopes of 3 through the same deck
        (test_ip3_bench_on_the_cubic). Row iip3 is missed on the schematic
-       (lna:spec:iip3/schematic), and the per-stage IIP3 lines stay with
-       copse:study:topology.
+       (lna:spec:iip3/schematic), and the per-stage IIP3 lines of each best
+       point are in the Topology study, Section 6.8.
    * - 5
      - La from the fit has no S11 term. Above about 4.5 nH no shunt R and C at the
        gate meets S11 of -10 dB over the band.
@@ -223,7 +226,9 @@ those of the Topology study unless named otherwise.
      - The extraction deltas go into the sizing schematic and the margins are
        hard constraints.
      - The margins are the targets of every table of the Topology study. The
-       extraction deltas are not yet in any schematic (copse:study:topology).
+       extraction deltas are not yet in any schematic; the review of the
+       chosen block added them by hand (Section 5, finding 35), and
+       lna:spec:s21 holds the miss until the layout.
    * - 17
      - A whole signoff run on 2 cores with a 40 ns two-tone settle at 2 ps, 30
        runs of 25,000 points at about 7 ms, takes about 77 minutes.
@@ -312,16 +317,19 @@ yet, so each is covered by an open item.
      - major
      - List the crossing now, then cut the follower current or hold it to IREF
        before the corners are closed.
-     - copse:study:crossings in signoff/pending. The 30 samples at ff_cold
-       were rerun in the project (``signoff sim signoff/lna.toml op --schematic
-       --samples 30 --corner ff_cold``) and gave the same 4.56 to 5.41 mA.
+     - The 30 samples at ff_cold were rerun in the project (``signoff sim
+       signoff/lna.toml op --schematic --samples 30 --corner ff_cold``) and gave
+       the same 4.56 to 5.41 mA. The chosen block is now held to IREF and draws
+       4.68 mA at ff, 85 C, 1.32 V (``make study
+       CANDIDATE=lna_ssf_held_wide_best``), but see finding 34.
    * - 25
      - The tap t of lna_ssf_tracking sits at 0.30 to 0.45 x instead of x / 4,
        because xmp1 gives 3.1 to 11.4 uA more than xmn3 takes. d1 moves 20 mV
        where x / 4 moves 49 mV, and xm2 misses by 10 mV at fast-hot 1.32 V.
      - major
      - Balance xmp1 and xmn3 from one leg with matched VDS, or buffer the tap.
-     - copse:study:topology.
+     - Not mended on lna_ssf_tracking, which is not chosen. The held core of the
+       chosen block has no tap of x (Topology study, Section 6.3).
    * - 26
      - 30 mismatch samples of lna_ssf_tracking: at ss_hot xmpr leaves
        saturation on the peak in 6 samples (down to -12 mV), and at slow-cold
@@ -329,7 +337,8 @@ yet, so each is covered by an open item.
      - major
      - Hold the headroom rows at about 2.5 sigma, with xmpr and xmp1 at lower
        VDSAT and the sink sized for 0.1 V under mismatch.
-     - copse:study:topology.
+     - lna_ssf_tracking is not chosen. The headroom of the chosen block under
+       mismatch is findings 30 to 33.
    * - 27
      - The startup bench's 10 mV step leaves lna_pushpull at ff, 27 C, wcs quiet,
        while 100 mV starts the oscillation of finding 23. IREF only follows
@@ -337,5 +346,137 @@ yet, so each is covered by an open item.
      - minor
      - The step is a parameter (dvdd) and was run at 100 mV at the five corners
        and fast-hot 1.32 V. A run with IREF late is not written.
-     - Topology study, Section 5; the late IREF stays open in
-       copse:study:topology.
+     - Topology study, Section 5. IREF arriving 5 us after VDD was run by the
+       review of the chosen block (Section 5) and started normally; no project
+       bench runs it.
+
+5 Review of the chosen block
+============================
+
+The chosen block, lna_ssf_held_wide_best at 9a7ad1f, was given with the
+requirements and the plan only to one reviewer who had no part in it and did not
+read the Topology study. The reviewer ran its schematic with decks of its own at
+the corners, at the crossings (including ff devices with wcs passives and ss
+devices with bcs passives), under 30 mismatch samples and at 2.5 sigma offsets,
+with the plan's extraction deltas added as explicit elements, and with a
+compliant IREF source. Its IIP3 at tt agrees with the project's ip3 bench within
+0.02 dB (-9.70 against -9.68 dBm). Start-up, a second operating point, the bias
+loops' phase margin (87 degrees for the PMOS gate loop, 110 degrees or more for
+the diode loop) and the two-tone settle passed. Noise, P1dB and IIP3 at the
+upper pairs at the crossings were not run by the review. The findings are
+listed below. The reviewer's decks are not part of the project, so each
+finding names the project's run that shows it, or the open item that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 28
+     - IIP3 at the 0.90/1.00 GHz pair is -9.70 dBm at tt, -12.42 at ss_hot,
+       -12.66 at slow-cold and -11.74 with ff devices, wcs passives, 85 C and
+       1.32 V. S21 at 0.9 GHz is 4 to 6 dB above its in-band least.
+     - blocker
+     - Flatten the gain under 1 GHz once findings 29 to 31 are mended.
+     - ``signoff run`` (row iip3 on the schematic, lna:spec:iip3/schematic);
+       Topology study, Sections 6.8 and 6.10.
+   * - 29
+     - xm2 leaves saturation on the -35 dBm peak: -0.060 V at ss_hot, -0.053 V
+       at slow-cold, -0.040 V with ss devices and bcs passives at 85 C, and
+       -0.087 V with the replica xm2r 2.5 sigma weak. The peak at x is 0.148
+       to 0.161 V.
+     - major
+     - Make the drop under x track VT (a diode drop in place of xrv0 and xmns),
+       and cut the swing at x with the gain shape of finding 28.
+     - ``make study CANDIDATE=lna_ssf_held_wide_best`` (margins at ss_hot and
+       slow-cold); lna:spec:iip3/schematic and copse:study:crossings.
+   * - 30
+     - xm1 keeps only 0.015 V on the peak at ss_hot, 0.000 and -0.003 V with ss
+       devices and bcs passives, and -0.009 V with xm2r 2.5 sigma strong. xm2r
+       (0.3 by 0.13 um, sigma VT 19.7 mV) sets d1 alone.
+     - major
+     - About 16 times the area of xm2r at the same density, then recentre t and
+       vc.
+     - The margins bench at ss_hot (make study); the mismatch case is not run
+       in the project (copse:study:crossings).
+   * - 31
+     - The sink xm4 keeps 0.070 V on the peak at ss_hot, 0.040 V at slow-cold
+       and 0.037 V with xm3r 2.5 sigma strong, against 0.1 V.
+     - major
+     - Raise OUT at 1.08 V through the replica, or lower xm4's VDSAT with a
+       wider sink at the same current.
+     - The margins bench at ss_hot and slow-cold (make study);
+       copse:study:crossings.
+   * - 32
+     - xmp keeps 0.002 V on the peak with ff devices, wcs passives, 85 C and
+       1.32 V, and -0.031 V with xmns 2.5 sigma strong (1 by 0.165 um, sigma
+       9.6 mV).
+     - major
+     - The VT-tracking drop of finding 29, and xmns at least eight times larger.
+     - Not run in the project: signoff's corners cannot pair ff with wcs
+       (copse:study:crossings).
+   * - 33
+     - xm2d is in triode at DC at fast-hot 1.32 V (-0.025 V) and with wcs
+       passives (-0.055 V), so xm1 carries 2.35 mA against 11 IREF = 2.2 mA.
+       xmnd reaches -0.008 V and xmp1 -0.017 V in single samples at ss_hot.
+     - major
+     - Lower xm2d's gate drive against vc (smaller t or a wider xm2d), and give
+       xmp1 more VSD or a longer, less dense device.
+     - The margins bench at fast-hot 1.32 V (make study, least margin -0.029 V);
+       copse:study:crossings.
+   * - 34
+     - IDD is 4.68 mA at ff, 85 C, 1.32 V, inside the 4.7 mA budget by 0.02 mA.
+       Over 30 samples there it reaches 4.96 mA, and with IDD rising 20.5 mA
+       per mA of IREF it reaches 5 mA at IREF 7.7 % high. No IREF tolerance is
+       stated.
+     - major
+     - State an IREF tolerance and size the mirror ratios so that IDD stays
+       under 4.7 mA at the greatest IREF, ff, 85 C, 1.32 V and 2.5 sigma.
+     - The op bench at fast-hot 1.32 V (make study). The IREF tolerance and
+       the samples at fast-hot are not run in the project
+       (copse:study:crossings).
+   * - 35
+     - With the plan's extraction deltas as explicit elements (Cgd +19 %, Cgg
+       +14 % on xm1, xm2, xmp, xm3 and xm4, 3 ohm gate and 2 ohm source wiring
+       on xm1, 1 ohm at the xm3 source), S21 falls to 11.81 dB at ss_hot and to
+       10.86 dB at fast-hot 1.08 V. The capacitances cost 1.4 to 1.6 dB and
+       the wiring about 0.4 dB.
+     - blocker
+     - Carry the deltas in the sizing schematic and size against them, as rule
+       16 of the plan asks.
+     - Not run in the project: the sizing schematic has no explicit parasitics
+       yet. lna:spec:s21 holds it until the layout.
+   * - 36
+     - Under the band the input resistance is negative: |S11| reaches 1.050
+       to 1.068 from 10 to 15 MHz and mu -1.2 at every corner and crossing. The
+       stability row covers 0.1 to 10 GHz only. With 3.3 or 10 uH and 5 ohm
+       ahead of the 100 pF block the block oscillates at 10.5 to 16.3 MHz,
+       0.5 to 0.74 V peak to peak at OUT. lna_ssf reads |S11| under 1 and mu
+       of 1 in the same sweep.
+     - major
+     - Damp the PMOS gate path or move the corner of cf and rf far under the
+       loop's crossing. Tried here at tt, ss_hot and ff_cold: cf five times
+       larger leaves |S11| at 1.013 to 1.020, and xrbp ten times larger with
+       cf doubled or tripled at 1.008 to 1.012, so neither closes it.
+     - The lowband bench (``signoff sim signoff/study.toml lowband
+       --schematic``), 1.050 to 1.068 at the five corners and two crossings;
+       lna:spec:stability.
+   * - 37
+     - S22 is -5.3 to -8.3 dB against -10 dB.
+     - minor
+     - Set the follower's output resistance near 50 ohm, or leave the stretch
+       row unmet.
+     - ``signoff run`` (stretch row s22, -5.66 dB at ff_cold).
+   * - 38
+     - One of 30 samples with ff devices and wcs passives at 85 C and 1.32 V
+       converged, with no ngspice error, to v(iref) = 30 V and IDD = -1141 mA
+       with the ideal IREF source. A source with 0.15 V of compliance gives
+       the normal point (4.70 mA).
+     - minor
+     - Give the benches' IREF a compliance, and make the op bench fail when
+       v(iref) lies outside 0 to VDD.
+     - Not run in the project (copse:study:crossings).

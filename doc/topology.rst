@@ -869,8 +869,8 @@ The rules of the revised plan were checked by runs on each candidate as follows.
        (lna_pushpull) on the first core
    * - 16, extraction deltas in the sizing schematic
      - not run
-     - the schematic carries no explicit parasitics yet; open in
-       copse:study:topology
+     - the schematic carries no explicit parasitics yet; the review of the
+       chosen block added them by hand (Design review, finding 35)
    * - 18, cascode gate follows the core
      - margins at fast-hot 1.08 and 1.32 V
      - the tracking core's vc is a tap of x plus VGS2; xm2 still misses by
@@ -1762,8 +1762,14 @@ at tt), because it spends its current on S21 and NF_mfb margins that lna_ssf
 does not have. Its misses are IIP3 at every corner, the saturation of xm2 on the
 -35 dBm peak at ss_hot and slow-cold, the sink's 0.1 V at ss_hot and slow-cold,
 the replica cascode xm2d at fast-hot, and the stretch rows p1db (-19.05 dBm) and
-s22 (-5.66 dB). The design review of the chosen block is in Design review,
-Section 5.
+s22 (-5.66 dB). Its review (Design review, Section 5) found two more. With the
+plan's extraction deltas added by hand, S21 falls to 11.81 dB at ss_hot (finding
+35). Under the band its input resistance is negative near 10 to 15 MHz,
+where the bias loops cross unity, so an inductive source of a few uH can make
+it oscillate (finding 36), which lna_ssf does not do. The choice stands,
+because lna_ssf breaks the idd row inside the supply and temperature ranges
+(5.30 mA at ff, 85 C, 1.32 V), while the block's own source is the 50 ohm port,
+but both findings must be closed before the layout.
 
 8 Chosen block
 ==============
@@ -1876,3 +1882,10 @@ IDD 4.21, 4.49 and 4.68 mA at slow-cold, fast-hot 1.08 V and fast-hot 1.32 V.
 After a 10 ns or a 1 us supply ramp its current settles to the operating point
 at every corner and crossing (90 % at 6.8 to 9.1 ns after the 10 ns ramp), and
 after the 10 mV step of the bench it settles within 1 % in 50 to 113 ns.
+
+The lowband bench (``signoff sim signoff/study.toml lowband --schematic
+--samples 0`` at the five corners, and at slow-cold and fast-hot 1.32 V) sweeps
+S-parameters from 0.1 to 100 MHz. It reads the greatest |S11| as 1.050 to 1.068
+and the least mu as -1.11 to -1.20 on the chosen block, and 0.99996 to 0.99998
+and 1.000 on lna_ssf, so the negative input resistance of finding 36 comes with
+the held core's bias loops.

@@ -239,3 +239,27 @@ def test_post_script_refuses_an_unknown_bench(tmp_path):
 def test_post_script_fails_on_a_missing_record(tmp_path):
     result = _post("sp", dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode != 0 and "sp_band.txt" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Under the band
+# ------------------------------------------------------------------------------
+
+def test_lowband_bench_on_the_pad_behind_its_dc_block(tmp_path):
+    design = specs.load(SPEC)
+    design.sections["offchip"].update(la=1e-15, pad=0.0)
+    figures = post.lowband(benchrun.run(tmp_path, "lowband", PAD, netlist.offchip(design)))
+
+    # the 50 ohm pad behind the 100 pF block: S11 = 1 / (1 + j w C 2 R), greatest at 0.1 MHz
+    block = design.sections["offchip"]["dc_block"]
+    least = 1 / math.sqrt(1 + (2 * math.pi * 0.1e6 * block * 2 * PORT) ** 2)
+    assert figures["s11_low_max"] == pytest.approx(least, abs=2e-5)
+    assert figures["mu_low_min"] >= 1 - 1e-6
+
+
+def test_lowband_needs_its_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.lowband(tmp_path)
+    (tmp_path / "sp_low.txt").write_text("frequency s11r\n1e5 x\n")
+    with pytest.raises(MeasureError):
+        post.lowband(tmp_path)

@@ -16,6 +16,7 @@ POINTS  = 4000
 KELVIN  = 273.15
 SPAN    = ("s11", "s21", "s12", "s22")
 WIDE    = (0.1e9, 10e9)
+LOW     = (0.1e6, 100e6)
 STEPS   = re.compile(r"^(ip3|p1db|split|contributions)_(\d+)(?:_(\d+))?\.txt$")
 
 
@@ -87,6 +88,16 @@ def sp(folder, start, stop):
     factor = sparams.mu(wide["s11"], wide["s12"], wide["s21"], wide["s22"])
     figures["mu_min"] = reduce.worst("mu", frequency, factor, *WIDE)
     return figures
+
+
+def lowband(folder):
+    """Greatest |S11| and least mu from 0.1 to 100 MHz, where the bias loops act."""
+    frequency, low = _sparameters(pathlib.Path(folder) / "sp_low.txt")
+    factor = sparams.mu(low["s11"], low["s12"], low["s21"], low["s22"])
+    return {
+        "s11_low_max": reduce.worst("s11", frequency, np.abs(low["s11"]), *LOW),
+        "mu_low_min":  reduce.worst("mu", frequency, factor, *LOW),
+    }
 
 
 # ------------------------------------------------------------------------------
