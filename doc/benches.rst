@@ -322,7 +322,7 @@ are listed below.
      - test_pad_through_the_noise_bench
    * - nf_mfb
      - .noise route with the source at 290 K, within 0.2 dB, at tt
-     - pad 6.112 and 6.112 dB, block 2.816 and 2.816 dB (lna_ssf_held_wide_best; 2.946 dB on lna_ssf)
+     - pad 6.112 and 6.112 dB, block 2.835 and 2.835 dB (lna_ssf_held_damped; 2.946 dB on lna_ssf)
      - test_noise_routes_agree_on_the_pad, test_noise_routes_agree_on_the_block
    * - s21, s12, mu
      - 6 dB pad, S21 = S12 = -6.0 dB, mu = 10^0.6

@@ -151,7 +151,9 @@ def test_block_sizes_follow_the_spec(name):
     _, devices = _block(name=name)
     cell = DESIGN.cell(name)
     for key, values in cell.values.items():
-        _, model, params = devices["X" + key.upper()]
+        label = "X" + key.upper()
+        units_of_key = [name for name in devices if name == label or name.startswith(label + "_")]
+        _, model, params = devices[units_of_key[0]]
         width, length = units.parse(params["w"]), units.parse(params["l"])
         if model.startswith("sg13_lv"):
             assert width == pytest.approx(values["fingers"] * values["finger_width"]), key
@@ -164,7 +166,8 @@ def test_block_sizes_follow_the_spec(name):
             assert resistance == pytest.approx(values["resistance"], rel=2e-3), key
         else:
             assert width == length, key
-            assert netlist.cmim_capacitance(width) == pytest.approx(values["capacitance"], rel=2e-3, abs=0), key
+            total = len(units_of_key) * netlist.cmim_capacitance(width)
+            assert total == pytest.approx(values["capacitance"], rel=2e-3, abs=0), key
 
 
 def test_large_capacitance_is_split_into_equal_units():

@@ -48,8 +48,8 @@ def test_shipped_spec_loads():
                                                      "lna_ssf_tracking", "lna_classa", "lna_ssf_held",
                                                      "lna_pushpull_held", "lna_ssf_first_best",
                                                      "lna_ssf_held_best", "lna_pushpull_held_best",
-                                                     "lna_ssf_held_wide_best"]
-    assert design.block.name == "lna_ssf_held_wide_best"
+                                                     "lna_ssf_held_wide_best", "lna_ssf_held_damped"]
+    assert design.block.name == "lna_ssf_held_damped"
     assert design.sections["band"]["start"] == pytest.approx(0.8e9)
     assert design.cell("lna_m1")["finger_width"] == pytest.approx(5e-6)
     assert design.cell("lna")["m1"]["length"] == pytest.approx(0.165e-6)
