@@ -7,7 +7,7 @@ Core block and its benches
 
 The benches were built and shown on the first schematic, lna_ssf, described
 below, and every figure in this datasheet is that block's. The block lna is now
-lna_ssf_held_wide_best, chosen in the Topology study (Section 7), whose figures
+lna_ssf_held_damped, chosen in the Topology study (Section 7), whose figures
 at every corner are in that study's Section 8. The first schematic is the
 current-reuse core with a super source follower, the starting point of the plan. Its input device xm1 and the PMOS xmp share one
 current, so gm1 + gmp comes for one branch. The cascode xm2 sits between them,

@@ -321,7 +321,7 @@ yet, so each is covered by an open item.
        signoff/lna.toml op --schematic --samples 30 --corner ff_cold``) and gave
        the same 4.56 to 5.41 mA. The chosen block is now held to IREF and draws
        4.68 mA at ff, 85 C, 1.32 V (``make study
-       CANDIDATE=lna_ssf_held_wide_best``), but see finding 34.
+       CANDIDATE=lna_ssf_held_damped``), but see finding 34.
    * - 25
      - The tap t of lna_ssf_tracking sits at 0.30 to 0.45 x instead of x / 4,
        because xmp1 gives 3.1 to 11.4 uA more than xmn3 takes. d1 moves 20 mV
@@ -364,8 +364,11 @@ compliant IREF source. Its IIP3 at tt agrees with the project's ip3 bench within
 loops' phase margin (87 degrees for the PMOS gate loop, 110 degrees or more for
 the diode loop) and the two-tone settle passed. Noise, P1dB and IIP3 at the
 upper pairs at the crossings were not run by the review. The findings are
-listed below. The reviewer's decks are not part of the project, so each
-finding names the project's run that shows it, or the open item that holds it.
+listed below with the figures of the reviewed point. Finding 36 was mended by a
+larger xcf and a smaller xrbp, and the mended point, lna_ssf_held_damped, is the
+chosen block (Topology study, Sections 7 and 8). The reviewer's decks are not
+part of the project, so each finding names the project's run that shows it, or
+the open item that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +395,7 @@ finding names the project's run that shows it, or the open item that holds it.
      - major
      - Make the drop under x track VT (a diode drop in place of xrv0 and xmns),
        and cut the swing at x with the gain shape of finding 28.
-     - ``make study CANDIDATE=lna_ssf_held_wide_best`` (margins at ss_hot and
+     - ``make study CANDIDATE=lna_ssf_held_damped`` (margins at ss_hot and
        slow-cold); lna:spec:iip3/schematic and copse:study:crossings.
    * - 30
      - xm1 keeps only 0.015 V on the peak at ss_hot, 0.000 and -0.003 V with ss
@@ -458,13 +461,17 @@ finding names the project's run that shows it, or the open item that holds it.
        0.5 to 0.74 V peak to peak at OUT. lna_ssf reads |S11| under 1 and mu
        of 1 in the same sweep.
      - major
-     - Damp the PMOS gate path or move the corner of cf and rf far under the
-       loop's crossing. Tried here at tt, ss_hot and ff_cold: cf five times
-       larger leaves |S11| at 1.013 to 1.020, and xrbp ten times larger with
-       cf doubled or tripled at 1.008 to 1.012, so neither closes it.
-     - The lowband bench (``signoff sim signoff/study.toml lowband
-       --schematic``), 1.050 to 1.068 at the five corners and two crossings;
-       lna:spec:stability.
+     - Move the corner of xrf and xcf under the PMOS gate loop's crossing. A
+       larger xcf alone left |S11| at 1.013 to 1.020 (20 pF) and 1.000 with mu
+       0.999 (40 pF), and xrbp three times larger with 40 pF read 1.006 to
+       1.010. xcf of 20 pF with xrbp of 6.52 kohm (a fifth) closes it at every
+       corner and at the review's crossings (scratch decks at tt, ss_hot,
+       ff_cold and ten crossings).
+     - Mended in lna_ssf_held_damped. The lowband bench (``signoff sim
+       signoff/study.toml lowband --schematic``, in ``make study``) reads the
+       greatest |S11| as 0.9993 to 0.9994 and mu of 1.000 at the five corners
+       and three crossings, against 1.050 to 1.068 before; the review's
+       inductive-source decks, rerun outside the project, decay to 0.16 uV.
    * - 37
      - S22 is -5.3 to -8.3 dB against -10 dB.
      - minor

@@ -3,7 +3,7 @@ Topology study
 ==============
 
 The block lna is the held core with a super source follower,
-lna_ssf_held_wide_best, chosen in Section 7 from four recorded searches. Its
+lna_ssf_held_damped, chosen in Section 7 from four recorded searches. Its
 core carries a fixed multiple of IREF at every condition, and it meets every
 locked row on the schematic but IIP3, which the searches show out of reach on
 this core (Section 6.10). Its figures at every corner are in Section 8.
@@ -52,6 +52,10 @@ A candidate may carry its own La and IREF.
        lna_ssf_held_wide_best
      - the best points of the four searches (Section 6)
      - as their candidates
+   * - lna_ssf_held_damped
+     - lna_ssf_held_wide_best with xcf 20 pF and xrbp 6.52 kohm, the chosen
+       block (Section 7)
+     - as lna_ssf_held_wide_best
 
 Sections 2 to 5 hold the first four candidates. Their figures come from ``make
 study CANDIDATE=NAME JOBS=4`` at d82e145, which runs every bench of the sign-off
@@ -1740,42 +1744,43 @@ in scratch copies of the project. Their figures at ss_hot are listed below.
 7 Choice
 ========
 
-The chosen block is lna_ssf_held_wide_best, the best point of attempt 4: the held
-core, whose branches are mirrored from IREF through a replica of xm1, with the
-super source follower and its resistor-fed replica. The key block.lna of the
-spec names it, and its sizes, La of 2.73 nH and IREF of 200 uA are its [[cell]]
-in specs/uwb_rx.toml. It is chosen for the following reasons.
+The chosen block is lna_ssf_held_damped: the held core, whose branches are
+mirrored from IREF through a replica of xm1, with the super source follower and
+its resistor-fed replica, at the best point of attempt 4 (lna_ssf_held_wide_best)
+with two changes made after the review of that point. The DC block xcf of the
+feedback is 20 pF in place of 4 pF and xrbp 6.52 kohm in place of 32.6 kohm, so
+that the corner of xrf and xcf lies under the crossing of the PMOS gate loop.
+Without them the input resistance was negative near 10 to 15 MHz and an
+inductive source made the block oscillate (Design review, finding 36). The key
+block.lna of the spec names it, and its sizes, La of 2.73 nH and IREF of 200 uA
+are its [[cell]] in specs/uwb_rx.toml. It is chosen for the following reasons.
 
-- It is the only point that meets every margin of the sizing at the four
-  conditions of the search: S21 13.78 dB, S11 -13.91 dB, NF_mfb 3.32 dB at
-  ss_hot, and IDD at most 4.68 mA at every corner and crossing.
+- Its search point is the only one that meets every margin of the sizing at
+  the four conditions of the search: S21 13.78 dB, S11 -13.91 dB, NF_mfb 3.32
+  dB at ss_hot, and IDD at most 4.68 mA at every corner and crossing. The
+  damped block keeps them (Section 8).
 - Its current moves by 1.11 times over the five corners and the three
   crossings, against 1.26 times for lna_ssf, and it meets the idd row at
   fast-hot 1.32 V, which lna_ssf misses (5.30 mA). Its 30 samples stay under
-  4.72 mA.
+  4.65 mA.
 - Of the points that reach S21 of 13 dB at ss_hot and meet every locked row
-  under mismatch, it has the highest IIP3 there (-12.41 dBm). Attempt 2's point
-  reads -11.60 dBm but breaks idd_mc (5.07 mA).
+  under mismatch, it has the highest IIP3 there. Attempt 2's point reads -11.60
+  dBm but breaks idd_mc (5.07 mA).
 
-It gives up IIP3 against lna_ssf at the other corners (-9.68 against -7.91 dBm
+It gives up IIP3 against lna_ssf at the other corners (-9.85 against -7.91 dBm
 at tt), because it spends its current on S21 and NF_mfb margins that lna_ssf
 does not have. Its misses are IIP3 at every corner, the saturation of xm2 on the
 -35 dBm peak at ss_hot and slow-cold, the sink's 0.1 V at ss_hot and slow-cold,
-the replica cascode xm2d at fast-hot, and the stretch rows p1db (-19.05 dBm) and
-s22 (-5.66 dB). Its review (Design review, Section 5) found two more. With the
-plan's extraction deltas added by hand, S21 falls to 11.81 dB at ss_hot (finding
-35). Under the band its input resistance is negative near 10 to 15 MHz,
-where the bias loops cross unity, so an inductive source of a few uH can make
-it oscillate (finding 36), which lna_ssf does not do. The choice stands,
-because lna_ssf breaks the idd row inside the supply and temperature ranges
-(5.30 mA at ff, 85 C, 1.32 V), while the block's own source is the 50 ohm port,
-but both findings must be closed before the layout.
+the replica cascode xm2d at fast-hot, and the stretch rows p1db (-19.16 dBm) and
+s22 (-5.61 dB). The review also read S21 of 11.81 dB at ss_hot with the plan's
+extraction deltas added by hand (finding 35), which must be closed before the
+layout.
 
 8 Chosen block
 ==============
 
 Every row of the specification table was measured on the schematic of the
-chosen block by ``signoff run signoff/lna.toml`` at 9a7ad1f (SIGNOFF OPEN, the
+chosen block by ``signoff run signoff/lna.toml`` at 77475ab (SIGNOFF OPEN, the
 block has no layout). The figures at each corner are listed below, with the
 worst value over the band.
 
@@ -1791,39 +1796,39 @@ worst value over the band.
      - fs
    * - s21 (dB)
      - at least 12
-     - 14.34
-     - 13.78
-     - 14.66
-     - 14.38
+     - 14.40
+     - 13.84
+     - 14.72
      - 14.43
+     - 14.48
    * - s11 (dB)
      - at most -10
-     - -16.12
-     - -13.91
-     - -17.88
-     - -16.48
-     - -15.86
+     - -16.07
+     - -14.08
+     - -17.50
+     - -16.44
+     - -15.78
    * - nf_mfb (dB)
      - at most 4
+     - 2.84
+     - 3.34
+     - 2.28
      - 2.82
-     - 3.32
-     - 2.26
-     - 2.80
-     - 2.81
+     - 2.83
    * - iip3 (dBm)
      - at least -8
+     - -9.85
+     - -12.43
+     - -8.88
+     - -10.21
      - -9.68
-     - -12.41
-     - -8.54
-     - -10.05
-     - -9.50
    * - ip3_slope
      - 2.8 to 3.2
-     - 3.00 to 3.08
-     - 3.05 to 3.11
-     - 3.00 to 3.11
-     - 3.00 to 3.07
-     - 3.00 to 3.10
+     - 3.00 to 3.06
+     - 3.04 to 3.11
+     - 3.00 to 3.05
+     - 3.00 to 3.05
+     - 3.01 to 3.06
    * - idd (mA)
      - at most 5
      - 4.43
@@ -1833,59 +1838,161 @@ worst value over the band.
      - 4.47
    * - stability, mu
      - at least 1
-     - 1.85
-     - 1.99
-     - 1.73
+     - 1.84
+     - 1.98
+     - 1.72
      - 1.85
      - 1.82
    * - p1db (dBm), stretch
      - at least -18
-     - -19.05
-     - 
-     - 
-     - 
-     - 
+     - -19.16
+     -
+     -
+     -
+     -
    * - nf_spot (dB), stretch
      - at most 4.5
-     - 2.93
-     - 3.47
-     - 2.34
-     - 2.92
-     - 2.92
+     - 2.95
+     - 3.49
+     - 2.36
+     - 2.94
+     - 2.95
    * - s22 (dB), stretch
      - at most -10
-     - -6.45
-     - -7.37
-     - -5.66
-     - -6.48
-     - -6.31
+     - -6.40
+     - -7.32
+     - -5.61
+     - -6.43
+     - -6.26
    * - s12 (dB), stretch
      - at most -30
-     - -36.37
-     - -35.84
-     - -36.96
-     - -36.46
+     - -36.23
+     - -35.71
+     - -36.81
      - -36.33
+     - -36.19
    * - gd_ripple (ps), stretch
      - at most 50
-     - 23.99
-     - 29.08
-     - 18.68
-     - 23.83
-     - 24.13
+     - 31.98
+     - 35.68
+     - 28.53
+     - 31.78
+     - 32.17
 
-Over the 30 mismatch samples at tt, S21 (row s21_mc) reads 14.00 to 14.68 dB and
-IDD (row idd_mc) 4.10 to 4.72 mA. At the crossings (``make study
-CANDIDATE=lna_ssf_held_wide_best``, Section 6.7) it reads S21 15.48, 12.67 and
-13.12 dB, NF_mfb 2.13, 3.56 and 3.51 dB, IIP3 -12.65, -10.42 and -9.70 dBm and
-IDD 4.21, 4.49 and 4.68 mA at slow-cold, fast-hot 1.08 V and fast-hot 1.32 V.
-After a 10 ns or a 1 us supply ramp its current settles to the operating point
-at every corner and crossing (90 % at 6.8 to 9.1 ns after the 10 ns ramp), and
-after the 10 mV step of the bench it settles within 1 % in 50 to 113 ns.
+Over the 30 mismatch samples at tt, S21 (row s21_mc) reads 14.12 to 14.65 dB and
+IDD (row idd_mc) 4.19 to 4.64 mA. The figures at every corner and crossing from
+``make study CANDIDATE=lna_ssf_held_damped JOBS=4`` at the sizes of 77475ab are
+listed below, in the form of Section 6.7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+     - slow-cold
+     - fast-hot 1.08 V
+     - fast-hot 1.32 V
+   * - S21 min (dB)
+     - 14.40
+     - 13.84
+     - 14.72
+     - 14.43
+     - 14.48
+     - 15.54
+     - 12.73
+     - 13.17
+   * - S11 max (dB)
+     - -16.07
+     - -14.08
+     - -17.50
+     - -16.44
+     - -15.78
+     - -16.64
+     - -15.92
+     - -16.25
+   * - NF_mfb (dB)
+     - 2.84
+     - 3.34
+     - 2.28
+     - 2.82
+     - 2.83
+     - 2.14
+     - 3.59
+     - 3.53
+   * - IIP3 (dBm)
+     - -9.85
+     - -12.43
+     - -8.88
+     - -10.21
+     - -9.68
+     - -12.66
+     - -10.64
+     - -9.98
+   * - core alone (dBm)
+     - -6.86
+     - -10.26
+     - -5.94
+     - -7.34
+     - -6.54
+     - -9.87
+     - -8.79
+     - -8.57
+   * - IDD (mA)
+     - 4.43
+     - 4.27
+     - 4.56
+     - 4.38
+     - 4.47
+     - 4.21
+     - 4.49
+     - 4.68
+   * - mu min
+     - 1.84
+     - 1.98
+     - 1.72
+     - 1.85
+     - 1.82
+     - 1.70
+     - 2.04
+     - 1.97
+   * - least margin (V)
+     - 0.036
+     - -0.060
+     - 0.046
+     - 0.044
+     - 0.029
+     - -0.053
+     - -0.004
+     - -0.029
+   * - sink margin (V)
+     - 0.186
+     - 0.070
+     - 0.307
+     - 0.171
+     - 0.203
+     - 0.040
+     - 0.162
+     - 0.336
+
+SLOPES 3.00 3.18; MC idd 4.1946..4.6449(sigma 0.132) s21 14.124..14.654(sigma 0.149)
+
+Its IM3 slopes lie within 3.00 to 3.18 at every condition. After a 10 ns or a 1
+us supply ramp its current settles to the operating point at every corner and
+crossing (90 % at 6.3 to 8.4 ns after the 10 ns ramp), and after the 10 mV step
+of the bench it settles within 1 % in 121 to 214 ns, slower than the 50 to 113
+ns of the point before damping, because of the larger xcf.
 
 The lowband bench (``signoff sim signoff/study.toml lowband --schematic
---samples 0`` at the five corners, and at slow-cold and fast-hot 1.32 V) sweeps
-S-parameters from 0.1 to 100 MHz. It reads the greatest |S11| as 1.050 to 1.068
-and the least mu as -1.11 to -1.20 on the chosen block, and 0.99996 to 0.99998
-and 1.000 on lna_ssf, so the negative input resistance of finding 36 comes with
-the held core's bias loops.
+--samples 0``, part of ``make study``) sweeps S-parameters from 0.1 to 100 MHz.
+On the chosen block it reads the greatest |S11| as 0.9993 to 0.9994 and the
+least mu as 1.000 at the five corners and the three crossings. The point before
+damping read 1.050 to 1.068 and mu -1.11 to -1.20, and lna_ssf 0.99996 to
+0.99998 and 1.000. Rerunning the review's decks with an inductive source (1,
+3.3 and 10 uH with 5 ohm ahead of the 100 pF block, at tt, ff_cold and ss with
+bcs passives at 85 C, outside the project) on the chosen block, the kick decays
+to under 0.2 uV peak to peak at OUT by 6 us, where the point before damping
+held 0.5 to 0.74 V.

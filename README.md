@@ -75,7 +75,8 @@ optimum-network bound, series-L shunt-C fit) hold their results.
 ## 3 Cells and block
 
 The block lna is the held current-reuse core with a super source follower
-(candidate lna_ssf_held_wide_best, the best point of the search ssf_held_wide),
+(candidate lna_ssf_held_damped, the best point of the search ssf_held_wide with
+its feedback block and PMOS gate resistor changed for stability under the band),
 written by the netlister from the sizes in `specs/uwb_rx.toml` (ports RFIN, OUT,
 IREF, VDD, VSS). The spec holds every candidate of the topology study and the
 best point of each search, and its key `block.lna` chooses the one written as
@@ -101,7 +102,7 @@ Two schematic runs stay outside CI:
 |---|---|
 | `make margins` | saturation margin of every device with the -35 dBm two-tone peak, at every corner |
 | `make settle` | the two-tone settle (20, 40, 80 ns) and step (1, 2, 4 ps) at ss_hot |
-| `make study CANDIDATE=NAME` | every bench of one candidate at the five corners and the three crossings, into `build/study/NAME.txt` |
+| `make study CANDIDATE=NAME` | every bench of one candidate at the five corners and the three crossings, with the study benches (margins, lowband from 0.1 to 100 MHz, contributions, split, gains, start-up), into `build/study/NAME.txt` |
 
 The datasheets "Core block and its benches" and "Topology study" hold the results.
 
