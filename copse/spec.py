@@ -141,15 +141,8 @@ CORES["tracking"] = {
 }
 CORES["held"] = {
     # core, the feedback DC-blocked
-    "m1":   "nmos",
-    "m2":   "nmos",
-    "mp":   "pmos",
-    "cp":   "cmim",
-    "rbp":  "rppd",
-    "cm":   "cmim",
-    "rf":   "rppd",
+    **SIGNAL,
     "cf":   "cmim",
-    "rg":   "rppd",
     # PMOS gate level, a fixed drop under x
     "rv0":  "rppd",
     "mns":  "nmos",

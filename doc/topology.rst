@@ -1002,9 +1002,9 @@ locked rows with the sizing margins, and the objective is IIP3 at ss_hot.
      - margins (the -35 dBm peak of the 0.90/1.00 GHz pair)
      - every transistor above 0 V and the sink above 0.1 V (not in attempt 1)
 
-La is a variable of every search, held between 2.2 and 4.5 nH, above which no
-shunt R and C at the gate meets S11, and each trial meets S11 with its 1.5 dB
-margin or is counted short. A point is ranked first by whether it meets every
+La is a variable of every search, held from 2.4 nH (2.2 nH in attempt 4) to
+4.5 nH, above which no shunt R and C at the gate meets S11, and each trial meets
+S11 with its 1.5 dB margin or is counted short. A point is ranked first by whether it meets every
 constraint, then by its total shortfall (dB, mA and V added), then by IIP3.
 
 The search's runs and the sign-off's runs were compared at one point. For
