@@ -42,6 +42,9 @@ a fresh clone with an empty HOME.
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
      - 4e455bf
      - 103 s
+   * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+     - fed0042
+     - 178 s
 
 The CI job holds the virtual environment's install, the tests, the build of the
 three central cells and of the block's schematic, and the whole sign-off run. The
@@ -66,9 +69,11 @@ The steps of the sign-off run at 176576c, held to two cores, are listed below.
      - 17 s
 
 The tests at 176576c (383 of them, the benches on their stand-ins and the noise
-routes on the block included) took 7.8 s, and at 26431f5 (431) 10.1 s. The
-study benches of signoff/study.toml and ``make study`` do not run in CI; one
-candidate's study takes about 2 minutes on 4 cores. One ip3 run at one corner takes about
+routes on the block included) took 7.8 s, at 26431f5 (431) 10.1 s, and at
+fed0042 (502, with one trial of copse size on the block) 35 s. The study benches
+of signoff/study.toml and ``make study`` do not run in CI; one candidate's study
+takes about 2 minutes on 4 cores. A search of copse size takes 15 to 25 minutes
+for 180 trials in batches of four on four cores, and does not run in CI. One ip3 run at one corner takes about
 8 s on one core with the 40 ns settle. The block has no layout yet, so every bench
 runs on the schematic. The RC-extracted block, its DRC, LVS and extraction, and
 the faults that need a whole drc, lvs and rc pass are still to be timed, and the
