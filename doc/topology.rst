@@ -979,9 +979,10 @@ their 2 pF couplings and 20 kohm bias resistors.
 
 Each attempt is a search by ``copse size ATTEMPT`` over the sizes that
 specs/attempts.toml names for one candidate, with a fixed seed and a fixed
-number of trials (optuna TPE, trials asked in batches of four and told in order,
-so a rerun repeats them). Every trial is run on the schematic with the benches
-of the sign-off configuration at four conditions. The hard constraints are the
+number of trials (optuna TPE, trials asked in batches of three or four and
+told in order, so a rerun repeats them). Every trial is run on the schematic with
+the benches of the sign-off configuration at four conditions, and with the
+margins bench at three. The hard constraints are the
 locked rows with the sizing margins, and the objective is IIP3 at ss_hot.
 
 .. list-table::
