@@ -13,13 +13,13 @@ from copse import units
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
 PORTS = {
-    "nmos_array":              ("D", "G", "S", "VSS"),
-    "cmim_array":              ("TOP", "BOT"),
-    "rppd_string":             ("A", "B", "VSS"),
-    "current_reuse_ssf":       ("RFIN", "OUT", "IREF", "VDD", "VSS"),
-    "current_reuse_ssf_resistor_fed": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
-    "current_reuse_class_a":   ("RFIN", "OUT", "IREF", "VDD", "VSS"),
-    "current_reuse_push_pull": ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "nmos_array":                      ("D", "G", "S", "VSS"),
+    "cmim_array":                      ("TOP", "BOT"),
+    "rppd_string":                     ("A", "B", "VSS"),
+    "current_reuse_ssf":               ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_ssf_resistor_fed":  ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_class_a":           ("RFIN", "OUT", "IREF", "VDD", "VSS"),
+    "current_reuse_push_pull":         ("RFIN", "OUT", "IREF", "VDD", "VSS"),
 }
 
 MODELS = {
