@@ -2,13 +2,18 @@
 # bound.py   optimum-network noise figure of eq. (24)
 # ==============================================================================
 
+import argparse
+import contextlib
+import io
 import math
+import os
 import pathlib
+import tempfile
 from dataclasses import dataclass
 
 import numpy as np
 
-from copse import extract, gatenoise, pulse as pulses, spec as specs, units
+from copse import extract, gatenoise, limits, ngspice, pulse as pulses, spec as specs, units
 
 BOLTZMANN = gatenoise.BOLTZMANN
 T0        = gatenoise.T0
@@ -16,6 +21,9 @@ T0        = gatenoise.T0
 # A table's widths hold from the device it was extracted on up to the largest
 # array the spec loader accepts, 1000 fingers.
 MOST_FINGERS = 1000
+
+# Gate length of the tables that make extract writes
+EXTRACTION_LENGTH = "0.13u"
 
 
 class BoundError(Exception):
@@ -267,17 +275,54 @@ def add_table_arguments(parser):
     parser.add_argument("--corner", default="tt", help="corner of the extraction table (default: %(default)s)")
     parser.add_argument("--device", default="sg13_lv_nmos", help="device of the table (default: %(default)s)")
     parser.add_argument("--tables", default="build/extract",
-                        help="folder of the extraction tables (default: %(default)s)")
+                        help="folder of the extraction tables, filled by copse extract when the table is "
+                             "missing (default: %(default)s)")
     parser.add_argument("--table", help="a table written elsewhere, in place of the folder's")
     parser.add_argument("--spec", default="specs/uwb_rx.toml",
                         help="spec of the band and the off-chip network (default: %(default)s)")
+    parser.add_argument("--limits", default="signoff/lna.limits.toml",
+                        help="specification table of the corners and of the s11 row (default: %(default)s)")
 
 
-def table_path(arguments):
-    """The table a command reads, with the remedy when the folder has none."""
-    path = pathlib.Path(arguments.table or pathlib.Path(arguments.tables) / f"{arguments.device}_{arguments.corner}.csv")
-    if arguments.table is None and not path.is_file():
-        raise BoundError(f"{path}: no extraction table; run make extract first, or give --table")
+def table_path(folder, device, corner):
+    """Where copse extract, and so make extract, writes the table of a device at a corner."""
+    return pathlib.Path(folder) / f"{device}_{corner}.csv"
+
+
+def extracted_table(folder, device, corner, limits_path):
+    """The folder's table of a device at a corner, extracted first when it is missing.
+
+    The extraction runs in a scratch folder and only its tables are moved in, so
+    a failed run leaves no table behind.
+    """
+    path = table_path(folder, device, corner)
+    if path.is_file():
+        return path
+    if device not in extract.DEVICES:
+        raise BoundError(f"{path}: no extraction table, and copse extract knows no device {device!r}")
+    words = ["--device", device, "--L", EXTRACTION_LENGTH, "--corners", extract.DEVICES[device].library,
+             "--corner", corner, "--limits", str(limits_path), "--jobs", "2"]
+    print(f"copse: {path} is missing, so copse extract {' '.join(words[:8])} runs first", flush=True)
+
+    parser = argparse.ArgumentParser(prog="copse extract")
+    extract.add_arguments(parser)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="extract-", dir=path.parent) as scratch:
+        arguments = parser.parse_args(words + ["--out", scratch])
+        report = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(report):
+                status = extract.main(arguments)
+        except (extract.ExtractError, ngspice.NgspiceError, limits.LimitsError) as error:
+            raise BoundError(f"the extraction of {device} at {corner} failed: {error}") from None
+        if status != 0:
+            failed = [line.strip() for line in report.getvalue().splitlines() if line.strip().startswith("FAIL")]
+            raise BoundError(f"the extraction of {device} at {corner} failed its second-route checks, so no "
+                             f"table is written: {'; '.join(failed) or 'see copse extract'}")
+        written = table_path(scratch, device, corner)
+        twoport = written.with_name(f"{device}_{corner}_twoport.csv")
+        os.replace(twoport, path.with_name(twoport.name))
+        os.replace(written, path)
     return path
 
 
@@ -302,22 +347,22 @@ def _value(name, text, with_unit=True):
     return value
 
 
-def make_pulse(arguments):
-    if arguments.pulse == "doublet":
-        return pulses.Doublet(_value("--sigma", arguments.sigma))
-    if arguments.pulse == "tone":
-        return pulses.Tone(2 * math.pi * _value("--f0", arguments.f0))
-    if arguments.pulse == "brickwall":
+def make_pulse(kind, sigma=None, f0=None, f1=None, f2=None):
+    """A pulse from the texts of its options, each with its unit."""
+    if kind == "doublet":
+        return pulses.Doublet(_value("--sigma", sigma))
+    if kind == "tone":
+        return pulses.Tone(2 * math.pi * _value("--f0", f0))
+    if kind == "brickwall":
         try:
-            return pulses.Brickwall(2 * math.pi * _value("--f1", arguments.f1),
-                                    2 * math.pi * _value("--f2", arguments.f2))
+            return pulses.Brickwall(2 * math.pi * _value("--f1", f1), 2 * math.pi * _value("--f2", f2))
         except pulses.PulseError as error:
             raise BoundError(str(error)) from None
-    raise BoundError(f"unknown pulse {arguments.pulse!r} (known: doublet, tone, brickwall)")
+    raise BoundError(f"unknown pulse {kind!r} (known: doublet, tone, brickwall)")
 
 
 def main(arguments):
-    pulse = make_pulse(arguments)
+    pulse = make_pulse(arguments.pulse, arguments.sigma, arguments.f0, arguments.f1, arguments.f2)
     rs = _value("--rs", arguments.rs, with_unit=False)
     power = _value("--power", arguments.power)
     rho = None if arguments.rho is None else _value("--rho", arguments.rho, with_unit=False)
@@ -329,7 +374,8 @@ def main(arguments):
         raise BoundError(str(error)) from None
     band = (2 * math.pi * design.sections["band"]["start"], 2 * math.pi * design.sections["band"]["stop"])
 
-    path = table_path(arguments)
+    path = (pathlib.Path(arguments.table) if arguments.table is not None
+            else extracted_table(arguments.tables, arguments.device, arguments.corner, arguments.limits))
     try:
         header, table = extract.read_table(path)
     except extract.ExtractError as error:
@@ -344,15 +390,15 @@ def main(arguments):
     chosen = min(results, key=lambda result: result[1])
     banded = min(results, key=lambda result: result[2])
 
-    print_report(arguments, header, path, pulse, rs, power, band, results, chosen, banded)
+    print_report(arguments.noise_set, header, path, pulse, rs, power, band, results, chosen, banded)
     return 0
 
 
-def print_report(arguments, header, path, pulse, rs, power, band, results, chosen, banded):
+def print_report(noise_set, header, path, pulse, rs, power, band, results, chosen, banded):
     vdd = float(header["vdd"])
     lines = [f"copse bound: {header['device']} at {header['corner']} ({path}), {header['temp_c']} C, "
              f"ID {1e3 * power / vdd:.4g} mA at {vdd:g} V, Rs {rs:g} ohm",
-             f"gamma, delta, c: {arguments.noise_set or header.get('noise_set', 'the table')}"]
+             f"gamma, delta, c: {noise_set or header.get('noise_set', 'the table')}"]
     if isinstance(pulse, pulses.Doublet):
         lines.append(f"doublet sigma {pulse.sigma * 1e9:.4g} ns: {100 * pulse.fraction(*band):.1f} % of its energy "
                      f"lies from {band[0] / 2e9 / math.pi:g} to {band[1] / 2e9 / math.pi:g} GHz")

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import pathlib
 from dataclasses import dataclass
 
 import numpy as np
@@ -178,7 +179,12 @@ PAPER = dict(gm=7.7e-3, cgs=104e-15, la=29.8e-9, cb=286e-15, rho=0.1, power=1e-3
 
 
 def paper_example(pulse, rs, band):
-    """The design example of Section IV, with gd0 from eq. (6) and (7) at rho."""
+    """The design example of Section IV, with gd0 from eq. (6) and (7) at rho.
+
+    Each stated set is fitted with both signs of the correlated gate noise. The
+    printed (Bb + Bc) of eq. (31) is the classical (Bb - Bc) with c negated,
+    because c enters everywhere else as |c|^2.
+    """
     rho = PAPER["rho"]
     gd0 = PAPER["gm"] * (1 + rho) ** 2 / (1 + rho / 2)
     lines = [f"Paper's example: gm {PAPER['gm'] * 1e3:g} mS, Cgs {PAPER['cgs'] * 1e15:g} fF, rho {rho:g}, "
@@ -186,12 +192,15 @@ def paper_example(pulse, rs, band):
              f"  the paper gives La {PAPER['la'] * 1e9:g} nH and Cb {PAPER['cb'] * 1e15:g} fF, and no gamma, "
              f"delta or c for it"]
     for name, stated in gatenoise.STATED.items():
-        device = bound.Device(PAPER["gm"], gd0, PAPER["cgs"], PAPER["cgs"], stated.gamma, stated.delta, stated.c)
-        given = evaluate(pulse, device, rs, band, 0.0, PAPER["la"], PAPER["cb"])
-        fitted = optimise(pulse, device, rs, band, 0.0, points=REPORT_POINTS)
-        optimum, _ = bound.noise_figure(pulse, device, rs)
-        lines.append(f"  {name:13s} NF_opt {optimum:.3f} dB; at the paper's La and Cb NF {given.whole:.3f} dB; "
-                     f"fitted La {fitted.la * 1e9:.2f} nH, Cb {fitted.cb * 1e15:.1f} fF, NF {fitted.whole:.3f} dB")
+        for sign, correlation in (("classical Bb - Bc", stated.c), ("printed Bb + Bc", -stated.c)):
+            device = bound.Device(PAPER["gm"], gd0, PAPER["cgs"], PAPER["cgs"], stated.gamma, stated.delta,
+                                  correlation)
+            given = evaluate(pulse, device, rs, band, 0.0, PAPER["la"], PAPER["cb"])
+            fitted = optimise(pulse, device, rs, band, 0.0, points=REPORT_POINTS)
+            optimum, _ = bound.noise_figure(pulse, device, rs)
+            lines.append(f"  {name:13s} {sign:17s} NF_opt {optimum:.3f} dB; at the paper's La and Cb "
+                         f"NF {given.whole:.3f} dB; fitted La {fitted.la * 1e9:.2f} nH, Cb {fitted.cb * 1e15:.1f} fF, "
+                         f"NF {fitted.whole:.3f} dB")
     return lines
 
 
@@ -214,7 +223,6 @@ def add_arguments(parser):
     parser.add_argument("--trials", default="40", help="TPE trials, a count (default: %(default)s)")
     parser.add_argument("--seed", default="1", help="seed of the TPE sampler (default: %(default)s)")
     bound.add_table_arguments(parser)
-    parser.add_argument("--limits", default="signoff/lna.limits.toml", help="table of the s11 row")
     parser.add_argument("--paper-example", action="store_true", help="print the paper's example and stop")
 
 
@@ -242,7 +250,7 @@ def main(arguments):
     if arguments.net not in NETWORKS:
         raise FitError(f"unknown network {arguments.net!r} (known: {', '.join(NETWORKS)})")
     try:
-        pulse = bound.make_pulse(arguments)
+        pulse = bound.make_pulse(arguments.pulse, arguments.sigma, arguments.f0, arguments.f1, arguments.f2)
         design = specs.load(arguments.spec)
         table_of_limits = limits.load(arguments.limits)
     except (bound.BoundError, specs.SpecError, limits.LimitsError) as error:
@@ -267,7 +275,8 @@ def main(arguments):
         raise FitError("--la and --cb go together, with --rho for the device")
 
     try:
-        path = bound.table_path(arguments)
+        path = (pathlib.Path(arguments.table) if arguments.table is not None
+                else bound.extracted_table(arguments.tables, arguments.device, arguments.corner, arguments.limits))
         header, table = extract.read_table(path)
         if arguments.rho is not None:
             point = bound.devices(header, table, power, _number("--rho", arguments.rho))[0]

@@ -447,33 +447,58 @@ The paper's text describes its Fig. 9 and 10 for a 0.24 um device from 2 to
 
 The example of the paper's Section IV (gm 7.7 mS, Cgs 104 fF, rho 0.1, 1 mW) is
 evaluated with gd0 = 8.873 mS from eq. (6) and (7) and with each stated noise set
-whole, because the paper gives no gamma, delta or c for it. It is printed by
-``copse fit --paper-example`` and gates nothing.
+whole, because the paper gives no gamma, delta or c for it. Each set is fitted
+twice, once with the classical sign of the correlated gate noise that PSP shows
+(Bb - Bc, the sign that every other figure of this datasheet uses) and once with
+the sign printed in eq. (31) (Bb + Bc). The table is printed by
+``copse fit --paper-example`` at commit 0e1f5a7 and gates nothing.
 
 .. list-table::
    :header-rows: 1
 
    * - noise set
+     - sign of Bc
      - NF_opt (dB)
      - NF at La 29.8 nH, Cb 286 fF (dB)
      - fitted La (nH)
      - fitted Cb (fF)
      - fitted NF (dB)
    * - long-channel
+     - classical
      - 0.406
      - 1.773
      - 27.16
      - 329.9
      - 1.755
+   * - long-channel
+     - printed
+     - 0.406
+     - 1.774
+     - 27.16
+     - 284.9
+     - 1.755
    * - measured
+     - classical
      - 0.192
      - 2.285
      - 50.16
      - 251.6
      - 2.002
+   * - measured
+     - printed
+     - 0.192
+     - 2.277
+     - 47.35
+     - 104.0
+     - 2.003
 
-With the long-channel set the fit lands 9 % under the paper's La and 15 % over
-its Cb, and the paper's network costs 0.02 dB against the fitted one.
+With the long-channel set and the printed sign the fit lands within 0.4 % of the
+paper's Cb (284.9 against 286 fF) and 9 % under its La. The 15 % by which the
+classical sign lands over the paper's Cb therefore comes from the sign of the
+correlation term alone. With this set the sign moves Cb by 2 Cgs alpha |c|
+sqrt(delta / 5 gamma), 45.0 fF, and leaves La and NF where they were. In both cases the paper's network
+costs 0.02 dB against the fitted one. With the measured set and the printed sign,
+Cb sits on its least value, Cgs.
 
 6 S11 of the fitted La
 ======================

@@ -5,13 +5,14 @@
 import dataclasses
 import math
 import re
+import shutil
 
 import numpy as np
 import pytest
 from scipy import optimize
 
 from conftest import CASES, ROOT
-from copse import bound, cli, pulse as pulses
+from copse import bound, cli, extract, pulse as pulses
 
 K  = 1.380649e-23
 T0 = 290.0
@@ -270,7 +271,7 @@ def test_help_names_every_option(capsys):
         cli.main(["bound", "--help"])
     text = capsys.readouterr().out
     for option in ("--pulse", "--sigma", "--f0", "--f1", "--f2", "--rs", "--power", "--corner", "--device",
-                   "--tables", "--table", "--rho", "--noise-set", "--spec"):
+                   "--tables", "--table", "--rho", "--noise-set", "--spec", "--limits"):
         assert option in text
 
 
@@ -289,7 +290,6 @@ def test_help_names_every_option(capsys):
     ({"--table": str(CASES / "limits_nokit.toml")}, "not 'key = value'"),
     ({"--power": "1e2"}, "outside the table's range"),
     ({"--power": "1u"}, "outside the table's range"),
-    ({"--rho": "5"}, "outside the table's"),
     ({"--noise-set": "short-channel"}, "unknown noise set"),
 ])
 def test_bad_input_stops(change, message, capsys):
@@ -299,11 +299,108 @@ def test_bad_input_stops(change, message, capsys):
     assert re.search(message, captured.err), captured.err
 
 
-def test_missing_extraction_folder_names_the_remedy(tmp_path, capsys):
-    arguments = [word for word in _arguments() if not word.startswith("--table=")]
-    status, captured = _run(arguments + [f"--tables={tmp_path}"], capsys)
+# The quick table's rows with rho > 0 run from 0.03446 to 0.4516.
+@pytest.mark.parametrize("rho", ["5", "0.001"])
+def test_rho_outside_the_table_names_its_range(rho, capsys):
+    status, captured = _run(_arguments({"--rho": rho}), capsys)
     assert status != 0
-    assert "run make extract first" in captured.err
+    assert f"rho {float(rho)} lies outside the table's 0.03446 to 0.4516" in captured.err, captured.err
+
+
+@pytest.mark.parametrize("kind, texts, name", [
+    ("doublet", {"sigma": "0.1592n"}, "doublet"),
+    ("tone", {"f0": "1.5g"}, "tone"),
+    ("brickwall", {"f1": "0.8g", "f2": "2.8g"}, "brickwall"),
+])
+def test_pulse_from_plain_values(kind, texts, name):
+    assert bound.make_pulse(kind, **texts).name == name
+
+
+def test_brickwall_with_its_edges_swapped_stops():
+    with pytest.raises(bound.BoundError, match="omega1 under omega2"):
+        bound.make_pulse("brickwall", f1="2.8g", f2="0.8g")
+
+
+def _table_from_zero():
+    header, table = extract.read_table(TABLE)
+    table = {name: values[2:].copy() for name, values in table.items()}
+    table["rho"][0] = 0.0
+    return header, table
+
+
+@pytest.mark.parametrize("rho, kept", [(0.01, False), (0.11, True), (0.46, False)])
+def test_a_row_at_rho_zero_is_not_part_of_the_table(rho, kept):
+    header, table = _table_from_zero()
+    assert table["rho"][:2].tolist() == [0.0, pytest.approx(0.1039906)]
+    if kept:
+        assert bound.devices(header, table, 3e-3, rho)[0].rho == pytest.approx(rho)
+    else:
+        with pytest.raises(bound.BoundError, match="outside the table's 0.104 to 0.4516"):
+            bound.devices(header, table, 3e-3, rho)
+
+
+@pytest.mark.parametrize("low, high, edges", [
+    (0.8e9, 2.8e9, (0.8e9, 2.8e9)),
+    (0.0, 20e9, (1e-6 / 0.1592e-9 / (2 * math.pi), 12 / 0.1592e-9 / (2 * math.pi))),
+])
+def test_band_edges_against_a_weighted_mean(low, high, edges):
+    pulse = pulses.Doublet(0.1592e-9)
+    omega = np.linspace(2 * math.pi * edges[0], 2 * math.pi * edges[1], 20001)
+    figure, best = bound.noise_figure(pulse, DEVICE, RS, (2 * math.pi * low, 2 * math.pi * high))
+    factor = bound.optimum(DEVICE, omega, RS).factor
+    weight = (0.1592e-9 * omega) ** 4 * np.exp(-(0.1592e-9 * omega) ** 2)
+    expected = 10 * math.log10(np.trapezoid(weight, omega) / np.trapezoid(weight / factor, omega))
+    assert best.omega[[0, -1]] == pytest.approx(omega[[0, -1]], rel=1e-12)
+    assert figure == pytest.approx(expected, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Extraction on demand
+# ------------------------------------------------------------------------------
+
+def _without_table(tmp_path):
+    arguments = [word for word in _arguments() if not word.startswith("--table=")]
+    return arguments + [f"--tables={tmp_path}", f"--limits={ROOT / 'signoff' / 'lna.limits.toml'}"]
+
+
+def test_missing_table_is_extracted_first(tmp_path, capsys):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    status, captured = _run(_without_table(tmp_path), capsys)
+    assert status == 0, captured.err
+    first, second = captured.out.splitlines()[:2]
+    assert first == (f"copse: {tmp_path}/sg13_lv_nmos_tt.csv is missing, so copse extract --device sg13_lv_nmos "
+                     f"--L 0.13u --corners cornerMOSlv --corner tt runs first")
+    assert second.startswith(f"copse bound: sg13_lv_nmos at tt ({tmp_path}/sg13_lv_nmos_tt.csv)")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["sg13_lv_nmos_tt.csv", "sg13_lv_nmos_tt_twoport.csv"]
+    header, _ = extract.read_table(tmp_path / "sg13_lv_nmos_tt.csv")
+    assert header["command"].endswith("--corner tt") and "--L 0.13u" in header["command"]
+
+    # the second run reads the table it wrote
+    status, captured = _run(_without_table(tmp_path), capsys)
+    assert status == 0 and "copse extract" not in captured.out
+
+
+def test_failed_extraction_stops_and_leaves_no_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    status, captured = _run(_without_table(tmp_path / "tables"), capsys)
+    assert status != 0
+    assert "the extraction of sg13_lv_nmos at tt failed: the kit ihp-sg13g2 is not under PDK_ROOT" in captured.err
+    assert list((tmp_path / "tables").iterdir()) == []
+
+
+def test_extraction_that_misses_a_check_leaves_no_table(tmp_path, monkeypatch, capsys):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    monkeypatch.setattr(extract, "GM_TOLERANCE", 0.0)
+    status, captured = _run(_without_table(tmp_path), capsys)
+    assert status != 0
+    assert "failed its second-route checks, so no table is written: FAIL  tt       gm, op against" in captured.err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unknown_device_without_a_table_stops(tmp_path, capsys):
+    status, captured = _run(_without_table(tmp_path) + ["--device=nokit_nmos"], capsys)
+    assert status != 0
+    assert "no extraction table, and copse extract knows no device 'nokit_nmos'" in captured.err
 
 
 def test_device_without_gate_noise_stops():

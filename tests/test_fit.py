@@ -195,6 +195,13 @@ def test_paper_example_is_printed(capsys):
     assert "long-channel" in text and "measured" in text
 
 
+def test_paper_example_with_both_signs_of_the_correlation(capsys):
+    assert cli.main(_arguments(flags=["--paper-example"])) == 0
+    fitted = dict(re.findall(r"long-channel  (classical|printed) .* fitted La [\d.]+ nH, Cb ([\d.]+) fF",
+                             capsys.readouterr().out))
+    assert fitted == {"classical": "329.9", "printed": "284.9"}
+
+
 def test_help_names_every_option(capsys):
     with pytest.raises(SystemExit):
         cli.main(["fit", "--help"])
@@ -222,8 +229,34 @@ def test_bad_input_stops(change, message, capsys):
     assert re.search(message, captured.err), captured.err
 
 
-def test_missing_extraction_folder_names_the_remedy(tmp_path, capsys):
-    arguments = [word for word in _arguments() if not word.startswith("--table=")]
+def test_missing_table_is_extracted_first(tmp_path, capsys):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    arguments = [word for word in _arguments({"--rho": "0.1"}) if not word.startswith("--table=")]
     status = cli.main(arguments + [f"--tables={tmp_path}"])
+    text = capsys.readouterr().out
+    assert status == 0
+    assert text.startswith(f"copse: {tmp_path}/sg13_lv_nmos_tt.csv is missing, so copse extract")
+    assert f"copse fit seriesL-shuntC: sg13_lv_nmos at tt ({tmp_path}/sg13_lv_nmos_tt.csv)" in text
+    assert (tmp_path / "sg13_lv_nmos_tt.csv").is_file()
+
+
+def test_failed_extraction_stops_the_fit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    arguments = [word for word in _arguments() if not word.startswith("--table=")]
+    status = cli.main(arguments + [f"--tables={tmp_path / 'tables'}"])
     assert status != 0
-    assert "run make extract first" in capsys.readouterr().err
+    assert "copse fit: the extraction of sg13_lv_nmos at tt failed" in capsys.readouterr().err
+    assert list((tmp_path / "tables").iterdir()) == []
+
+
+@pytest.mark.parametrize("low, high, edges", [
+    (0.8e9, 2.8e9, (0.8e9, 2.8e9)),
+    (0.0, 20e9, (1e-6 / 0.1592e-9 / (2 * math.pi), 12 / 0.1592e-9 / (2 * math.pi))),
+])
+def test_in_band_figure_against_a_weighted_mean(low, high, edges, fitted):
+    omega = np.linspace(2 * math.pi * edges[0], 2 * math.pi * edges[1], fit.REPORT_POINTS)
+    factor = fit.noise_factor(DEVICE, omega, RS, fitted.la, fitted.cb)
+    weight = (0.1592e-9 * omega) ** 4 * np.exp(-(0.1592e-9 * omega) ** 2)
+    expected = 10 * math.log10(np.trapezoid(weight, omega) / np.trapezoid(weight / factor, omega))
+    band = (2 * math.pi * low, 2 * math.pi * high)
+    assert fit.noise_figure(DOUBLET, DEVICE, RS, fitted.la, fitted.cb, band) == pytest.approx(expected, abs=1e-6)

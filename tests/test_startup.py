@@ -53,9 +53,12 @@ def test_a_current_still_moving_fails():
         startup.evaluate(TIME, current, STEP, 4.0)
 
 
-def test_a_record_short_of_the_step_fails():
-    with pytest.raises(MeasureError, match="on both sides of the step"):
-        startup.evaluate(TIME[:3000], _current()[:3000], STEP, 4.0)
+@pytest.mark.parametrize("kept, span", [(slice(None, 3000), r"0 to 2\.999e-06 s"),
+                                         (slice(2950, None), r"2\.95e-06 to 4e-06 s")])
+def test_a_record_short_of_the_step_fails(kept, span):
+    with pytest.raises(MeasureError, match=rf"the record \({span}\) does not hold 1e-07 s on both sides "
+                                           r"of the step at 3e-06 s"):
+        startup.evaluate(TIME[kept], _current()[kept], STEP, 4.0)
 
 
 def test_no_operating_current_fails():

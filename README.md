@@ -64,10 +64,14 @@ objectives, are not built yet (open item copse:size).
 cornerMOSlv` at every corner of the specification table. It needs ngspice and
 PDK_ROOT, takes about two seconds, and exits with status 1 when a second-route
 check misses its limit. CI runs only its quick form (`--quick`, one corner)
-through the tests. The tables it writes feed the bound:
+through the tests. The tables it writes feed the bound and the fit:
 
     copse bound --pulse doublet --sigma 0.1592n --rs 50 --power 3m --corner ss_hot
     copse fit --net seriesL-shuntC --power 3m --corner ss_hot
+
+When the table of the corner is missing from `build/extract`, bound and fit run
+`copse extract` at that corner first, say so on one line and write the table
+there. A failed extraction stops them with its own message and writes no table.
 
 The datasheets in doc/ (device extraction, induced gate noise study,
 optimum-network bound, series-L shunt-C fit) hold their results.
