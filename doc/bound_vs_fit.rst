@@ -451,7 +451,7 @@ whole, because the paper gives no gamma, delta or c for it. Each set is fitted
 twice, once with the classical sign of the correlated gate noise that PSP shows
 (Bb - Bc, the sign that every other figure of this datasheet uses) and once with
 the sign printed in eq. (31) (Bb + Bc). The table is printed by
-``copse fit --paper-example`` at commit 0e1f5a7 and gates nothing.
+``copse fit --paper-example`` at commit c522427 and gates nothing.
 
 .. list-table::
    :header-rows: 1
