@@ -31,22 +31,23 @@ def _pdk_root():
 def build(arguments):
     try:
         design = specs.load(arguments.spec)
+        planned = [plan.name for plan in netlist.device_cells(design, arguments.block)]
+        planned = [cell.name for cell in design.cells if cell.kind in specs.CELL_KINDS] + planned
+        for name in arguments.cells:
+            if name not in planned:
+                design.cell(name)
     except specs.SpecError as error:
         print(f"copse build: {error}", file=sys.stderr)
         return 1
-
-    names = arguments.cells or [cell.name for cell in design.cells]
-    for name in names:
-        design.cell(name)
     folder = pathlib.Path(arguments.out)
 
-    # netlists and the benches' off-chip values
+    # netlists, the manifest of the cells and the benches' off-chip values
     written = netlist.write(design, folder, arguments.benches, arguments.block)
     for path in written:
         print(f"copse build: wrote {path}")
 
-    # layouts of the central cells, as the block has none yet
-    drawn = [name for name in names if design.cell(name).kind in specs.CELL_KINDS]
+    # layouts of the central cells and of every device cell of the block
+    drawn = [name for name in arguments.cells if name in planned] if arguments.cells else planned
     if arguments.no_layout or not drawn:
         return 0
     klayout = shutil.which("klayout")
@@ -55,7 +56,7 @@ def build(arguments):
         return 1
     environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH.format(pdk_root=_pdk_root()))
     command = [klayout, "-zz", "-r", str(ROOT / "copse" / "layout" / "tiler.py"),
-               "-rd", f"root={ROOT}", "-rd", f"spec={arguments.spec}",
+               "-rd", f"root={ROOT}", "-rd", f"manifest={folder / netlist.MANIFEST}",
                "-rd", f"out={folder}", "-rd", f"cells={','.join(drawn)}"]
     # The kit's PCell library writes its preprocessed modules under fixed names
     # in the temp folder, so two tilers at once (signoff builds its faults in

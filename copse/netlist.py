@@ -2,11 +2,13 @@
 # netlist.py   SPICE netlister for the cells and the block
 # ==============================================================================
 
+import json
 import math
 import pathlib
 
 import jinja2
 
+from copse import cells as plans
 from copse import spec as specs
 from copse import units
 
@@ -42,6 +44,12 @@ RPPD_END    = 35e-6             # ohm m per end contact, rzspec
 RPPD_WIDEN  = 12e-9             # m
 RPPD_LENGTH = (0.5e-6, 1000e-6)
 
+# A longer rppd is drawn as straight segments in series, each at most this long.
+# The feedback and divider resistors set the input match, so they stay single:
+# split, their added heads would move them by several percent.
+RPPD_SEGMENT = 20e-6
+SINGLE       = ("rf", "rg")
+
 CMIM_AREA   = 1.5e-3            # F/m2, cap_carea
 CMIM_EDGE   = 40e-12            # F/m, CJSW
 CMIM_SIDE   = 75e-6             # greatest square, MIM.g of 5625 um2
@@ -51,6 +59,16 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
+_cells = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+# Manifest of every cell that the tiler draws, beside the schematics
+MANIFEST = "cells.json"
 
 
 # ------------------------------------------------------------------------------
@@ -71,6 +89,19 @@ def rppd_length(resistance, width):
     return _snap(body * (width + RPPD_WIDEN) / RPPD_SHEET)
 
 
+def rppd_segments(resistance, width, single=False):
+    """Equal series segments for a resistance, as (count, length of each on the grid).
+
+    Each segment carries its own two heads, so the length of each is found for
+    its share of the value rather than divided from the single length.
+    """
+    count = 1
+    if not single:
+        while rppd_length(resistance / count, width) > RPPD_SEGMENT:
+            count += 1
+    return count, rppd_length(resistance / count, width)
+
+
 def cmim_capacitance(side):
     return CMIM_AREA * side ** 2 + 4 * CMIM_EDGE * side
 
@@ -87,7 +118,7 @@ def cmim_units(capacitance):
 # Views
 # ------------------------------------------------------------------------------
 
-def _part(where, device, values):
+def _part(where, name, device, values):
     part = {"model": MODELS[device], "count": 1}
     if device in ("nmos", "pmos"):
         part["w"] = units.spice(values["fingers"] * values["finger_width"])
@@ -95,7 +126,8 @@ def _part(where, device, values):
         part["ng"] = values["fingers"]
     elif device == "rppd":
         resistance, width = values["resistance"], values["width"]
-        length = rppd_length(resistance, width)
+        count, length = rppd_segments(resistance, width, name in SINGLE)
+        part["count"] = count
         if not RPPD_LENGTH[0] <= length <= RPPD_LENGTH[1]:
             least, greatest = (units.spice(limit) for limit in RPPD_LENGTH)
             raise specs.SpecError(f"{where}: {units.spice(resistance)} ohm at {units.spice(width)} needs an rppd "
@@ -113,7 +145,7 @@ def _view(cell):
     view = {"name": cell.name}
     if cell.kind in specs.BLOCK_KINDS:
         devices = specs.instances(cell.kind, cell.core)
-        view["parts"] = {name: _part(f"cell {cell.name}.{name}", devices[name], values)
+        view["parts"] = {name: _part(f"cell {cell.name}.{name}", name, devices[name], values)
                          for name, values in cell.values.items()}
         view["candidate"], view["name"], view["core"] = cell.name, "lna", cell.core
         return view
@@ -129,8 +161,42 @@ def _view(cell):
 # ------------------------------------------------------------------------------
 
 def render(spec, cell):
+    if cell.kind in specs.CELL_KINDS:
+        return render_plan(spec, plans.central_cell(cell))
     template = _environment.get_template(f"{cell.kind}.spice.j2")
     return template.render(cell=_view(cell), source=spec.path)
+
+
+def describe(plan):
+    """The title of a cell's schematic."""
+    if plan.kind == "mos_array":
+        sizes = ", ".join(f"{device.name} {device.fingers} x {units.spice(device.finger_width)}m "
+                          f"L {units.spice(device.length)}m" for device in plan.devices)
+        rows = len(plan.rows)
+        return f"{plan.model} array, {sizes}, {rows} row{'s' if rows > 1 else ''}, a dummy finger at each end"
+    if plan.kind == "rppd_string":
+        count = len(plan.segments)
+        return (f"rppd string of {count} segment{'s' if count > 1 else ''} of {units.spice(plan.width)}m x "
+                f"{units.spice(plan.segments[0].length)}m in series, a dummy segment each side")
+    count = len(plan.units)
+    return (f"cap_cmim array of {count} unit{'s' if count > 1 else ''} of {units.spice(plan.unit_width)}m x "
+            f"{units.spice(plan.unit_length)}m, top plate on {plan.top}")
+
+
+def render_plan(spec, plan):
+    template = _cells.get_template("device_cell.spice.j2")
+    dummies = plans.dummies(plan) if plan.kind == "mos_array" else []
+    return template.render(plan=plan, ports=plans.ports(plan), dummies=dummies, about=describe(plan),
+                           source=spec.path, spice=units.spice)
+
+
+def device_cells(spec, block=None):
+    """Plans of the device cells of the chosen block (or of another candidate)."""
+    chosen = spec.block if block is None else spec.cell(block)
+    try:
+        return plans.block_cells(render(spec, chosen))
+    except plans.CellError as error:
+        raise specs.SpecError(f"cell {chosen.name}: {error}") from None
 
 
 def offchip(spec, cell=None):
@@ -177,6 +243,14 @@ def write(spec, folder, benches=None, block=None):
     if chosen.kind not in specs.BLOCK_KINDS:
         raise specs.SpecError(f"{chosen.name} is not a candidate of the block")
     texts[folder / "lna.spice"] = render(spec, chosen)
+
+    # device cells of the block, and the manifest of every cell for the tiler
+    drawn = [plans.central_cell(cell) for cell in spec.cells if cell.kind in specs.CELL_KINDS]
+    drawn += device_cells(spec, chosen.name)
+    for plan in drawn:
+        texts[folder / f"{plan.name}.spice"] = render_plan(spec, plan)
+    manifest = {"written_by": f"copse build from {spec.path}", "cells": [plans.to_dict(plan) for plan in drawn]}
+    texts[folder / MANIFEST] = json.dumps(manifest, indent=1) + "\n"
     if benches is not None:
         texts[pathlib.Path(benches) / "offchip.spice"] = offchip(spec, chosen)
         texts[pathlib.Path(benches) / "probes.spice"] = probes(spec, chosen)

@@ -2,6 +2,8 @@
 # cmim_array.py   cap_cmim unit array with Metal5 and TopMetal1 straps
 # ==============================================================================
 
+import pya
+
 from copse.layout import draw as drawing
 
 # ------------------------------------------------------------------------------
@@ -44,7 +46,7 @@ def _strap(cell, metal, first, second, horizontal, width):
         drawing.box(cell, metal, start, first[3], start + width, second[1])
 
 
-def draw_array(layout, name, unit_width, unit_length, rows, columns):
+def draw_array(layout, name, unit_width, unit_length, rows, columns, top_net, bottom_net):
     top = layout.create_cell(name)
     unit = drawing.pcell(layout, "cmim", w=drawing.microns(unit_width), l=drawing.microns(unit_length))
 
@@ -79,11 +81,12 @@ def draw_array(layout, name, unit_width, unit_length, rows, columns):
                 _strap(top, metal, square, squares[row + 1, column], False, strap)
 
     # ports on the first unit, outside its MIM
-    drawing.label(top, "TopMetal1", "TOP", -overhang, 0, 0, length)
-    drawing.label(top, "Metal5", "BOT", 0, -enclosure, width, -overhang)
-    return top
+    return top, [
+        drawing.port(top, top_net, top_net, "TopMetal1", pya.Box(-overhang, 0, 0, length), "left"),
+        drawing.port(top, bottom_net, bottom_net, "Metal5", pya.Box(0, -enclosure, width, -overhang), "bottom"),
+    ]
 
 
-def draw(layout, cell):
-    return draw_array(layout, cell.name, cell["unit_width"], cell["unit_length"],
-                      cell["rows"], cell["columns"])
+def draw(layout, plan):
+    return draw_array(layout, plan["name"], plan["unit_width"], plan["unit_length"], plan["rows"],
+                      plan["columns"], plan["top"], plan["bottom"])

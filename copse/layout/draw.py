@@ -2,10 +2,45 @@
 # draw.py   layers, boxes, labels and kit PCells for the tiler
 # ==============================================================================
 
+from dataclasses import dataclass
+
 import pya
 
 DBU  = 0.001
 GRID = 5             # nm, the kit's drawing grid
+
+SIDES = ("left", "right", "bottom", "top")
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Port:
+    """Where a net leaves a cell: the cell's port name, the block's net on it, the
+    metal, the box in database units and the side of the cell it faces."""
+    name: str
+    net: str
+    layer: str
+    box: pya.Box
+    side: str
+
+    def __post_init__(self):
+        if self.side not in SIDES:
+            raise ValueError(f"port {self.name}: side {self.side!r} is not one of {', '.join(SIDES)}")
+        if self.layer not in LAYERS:
+            raise ValueError(f"port {self.name}: {self.layer!r} is not a layer")
+
+    def to_dict(self):
+        return {"name": self.name, "net": self.net, "layer": self.layer,
+                "box": [self.box.left, self.box.bottom, self.box.right, self.box.top], "side": self.side}
+
+
+def port(cell, name, net, metal, box, side):
+    """Draw a port's pin and text on its metal and return it as an object."""
+    label(cell, metal, name, box.left, box.bottom, box.right, box.top)
+    return Port(name, net, metal, box, side)
 
 # ------------------------------------------------------------------------------
 # SG13G2 layers (GDS layer, datatype)

@@ -28,13 +28,14 @@ def _heads(segment):
     return sorted(boxes, key=lambda box: box.bottom)
 
 
-def draw(layout, cell):
-    width = drawing.nm(cell["width"])
-    segments = cell["segments"]
+def draw(layout, plan):
+    width = drawing.nm(plan["width"])
+    segments = len(plan["segments"])
     top = layout.create_cell("rppd_string")
 
     # segments
-    segment = drawing.pcell(layout, "rppd", w=drawing.microns(cell["width"]), l=drawing.microns(cell["length"]), b="0")
+    segment = drawing.pcell(layout, "rppd", w=drawing.microns(plan["width"]),
+                            l=drawing.microns(plan["segments"][0]["length"]), b="0")
     pitch = width + 2 * SALBLOCK_OVERHANG + SALBLOCK_SPACE
     for index in range(segments):
         drawing.place(top, segment, index * pitch, 0)
@@ -56,13 +57,13 @@ def draw(layout, cell):
 
     # ports
     last = bottom_head if segments % 2 == 0 else top_head
-    ends = {
-        "A": bottom_head,
-        "B": last.moved(pya.Vector((segments - 1) * pitch, 0)),
-        "VSS": ring_bar,
-    }
-    for name, pin in ends.items():
+    ends = [
+        (plan["segments"][0]["first"], bottom_head, "left"),
+        (plan["segments"][-1]["second"], last.moved(pya.Vector((segments - 1) * pitch, 0)), "right"),
+        (plan["bulk"], ring_bar, "bottom"),
+    ]
+    ports = []
+    for net, pin, side in ends:
         drawing.box(top, "Metal1", pin.left, pin.bottom, pin.right, pin.top)
-        drawing.label(top, "Metal1", name, pin.left, pin.bottom, pin.right, pin.top)
-
-    return top
+        ports.append(drawing.port(top, net, net, "Metal1", pin, side))
+    return top, ports

@@ -10,7 +10,7 @@
 {{- place("rr",  "s3r",  "VSS",  "VSS") }}
 
 * follower and its sink
-{{- place("c3",  "x",    "g3") }}
+{{- place("c3",  "g3",   "x") }}
 {{- place("r3",  "g3",   "b3",   "VSS") }}
 {{- place("m3",  "VDD",  "g3",   "OUT",  "VSS") }}
 {{- place("r4",  "g4",   "IREF", "VSS") }}

@@ -5,7 +5,7 @@
 {{ core() }}
 
 * pull-up follower
-{{- place("c3",  "x",    "g3") }}
+{{- place("c3",  "g3",   "x") }}
 {{- place("r3",  "g3",   "VDD",  "VSS") }}
 {{- place("m3",  "d3n",  "g3",   "OUT",  "VSS") }}
 {{- place("rdn", "VDD",  "d3n",  "VSS") }}
@@ -18,7 +18,7 @@
 {{- place("co",  "sp",   "OUT") }}
 
 * sink at OUT, driven from the pull-down drain
-{{- place("c4",  "d3p",  "g4") }}
+{{- place("c4",  "g4",   "d3p") }}
 {{- place("r4",  "g4",   "IREF", "VSS") }}
 {{- place("m4",  "OUT",  "g4",   "VSS",  "VSS") }}
 

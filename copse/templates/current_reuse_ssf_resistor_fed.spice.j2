@@ -12,11 +12,11 @@
 {{- place("rr",  "s3r",  "VSS",  "VSS") }}
 
 * follower
-{{- place("c3",  "x",    "g3") }}
+{{- place("c3",  "g3",   "x") }}
 {{- place("r3",  "g3",   "b3",   "VSS") }}
 {{- place("m3",  "d3",   "g3",   "OUT",  "VSS") }}
 {{- place("rd",  "VDD",  "d3",   "VSS") }}
-{{- place("c4",  "d3",   "g4") }}
+{{- place("c4",  "g4",   "d3") }}
 {{- place("r4",  "g4",   "IREF", "VSS") }}
 {{- place("m4",  "OUT",  "g4",   "VSS",  "VSS") }}
 .ends {{ cell.name }}

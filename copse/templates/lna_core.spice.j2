@@ -1,10 +1,15 @@
 {#- lna_core.spice.j2   placing macro and the current-reuse core of every candidate -#}
-{#- One line per kit device, or per equal unit of a split cap_cmim. -#}
+{#- One line per kit device, per equal unit of a split cap_cmim, or per segment of
+    an rppd string, whose segments run in series through nodes NAME_1, NAME_2... -#}
 {%- macro place(name) %}
 {%- set part = cell.parts[name] %}
-{%- set row = namespace(nodes="") %}
-{%- for node in varargs %}{% set row.nodes = row.nodes ~ "%-6s"|format(node) %}{% endfor %}
 {%- for index in range(part.count) %}
+{%- set row = namespace(nodes="") %}
+{%- for node in varargs %}
+{%- if part.model == "rppd" and part.count > 1 and loop.index0 == 0 and index > 0 %}{% set node = "%s_%d" % (name, index) %}{% endif %}
+{%- if part.model == "rppd" and part.count > 1 and loop.index0 == 1 and index < part.count - 1 %}{% set node = "%s_%d" % (name, index + 1) %}{% endif %}
+{%- set row.nodes = row.nodes ~ "%-5s "|format(node) %}
+{%- endfor %}
 {%- set label = "X" ~ name.upper() ~ ("_%d" % (index + 1) if part.count > 1 else "") %}
 {{ "%-7s"|format(label) }}{{ "%-24s"|format(row.nodes) }}{{ "%-13s"|format(part.model) }}
 {%- if part.model == "rppd" %} w={{ part.w }} l={{ part.l }} b=0
@@ -27,7 +32,7 @@
 {{- place("rbp", "gp",   "xg",   "VSS") }}
 {{- place("cm",  "RFIN", "VSS") }}
 {{- place("rf",  "x",    "xf",   "VSS") }}
-{{- place("cf",  "xf",   "RFIN") }}
+{{- place("cf",  "RFIN", "xf") }}
 {{- place("rg",  "RFIN", "IREF", "VSS") }}
 
 * PMOS gate level

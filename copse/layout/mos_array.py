@@ -1,5 +1,5 @@
 # ==============================================================================
-# nmos_array.py   RF input NMOS finger array with dummies and ring
+# mos_array.py   MOS finger arrays with dummies and rings
 # ==============================================================================
 
 import pya
@@ -93,11 +93,23 @@ class Unit:
 # Array
 # ------------------------------------------------------------------------------
 
-def draw(layout, cell):
-    fingers = cell["fingers"]
-    finger_width = cell["finger_width"]
-    length = drawing.microns(cell["length"])
-    top = layout.create_cell(cell.name)
+def draw(layout, plan):
+    if plan["style"] == "ring":
+        return draw_ring(layout, plan)
+    raise RuntimeError(f"{plan['name']}: the {plan['style']} style is not drawn yet")
+
+
+def draw_ring(layout, plan):
+    """One row of an NMOS, its gate closed in a ring contacted at both ends of every finger."""
+    device = plan["devices"][0]
+    if plan["model"] != "sg13_lv_nmos" or len(plan["devices"]) != 1 or len(plan["rows"]) != 1:
+        raise RuntimeError(f"{plan['name']}: the ring style draws one NMOS in one row")
+    fingers = device["fingers"]
+    if fingers % 2:
+        raise RuntimeError(f"{plan['name']}: the ring style needs an even finger count, not {fingers}")
+    finger_width = device["finger_width"]
+    length = drawing.microns(device["length"])
+    top = layout.create_cell(plan["name"])
 
     unit = Unit(drawing.pcell(layout, "nmos", w=drawing.microns(2 * finger_width), l=length, ng=2))
     dummy = Unit(drawing.pcell(layout, "nmos", w=drawing.microns(finger_width), l=length, ng=1))
@@ -219,8 +231,13 @@ def draw(layout, cell):
     # ports
     centre = drawing.snap((strap_left + far_right) // 2)
     half = PIN // 2
-    drawing.label(top, "Metal2", "D", centre - half, inner_top, centre + half, outer_top)
-    drawing.label(top, "Metal2", "S", centre - half, outer_bottom, centre + half, inner_bottom)
-    drawing.label(top, "Metal2", "G", outer_left, middle - half, inner_left, middle + half)
-    drawing.label(top, "Metal1", "VSS", inner_right, middle - half, outer_right, middle + half)
-    return top
+    return top, [
+        drawing.port(top, device["drain"], device["drain"], "Metal2",
+                     pya.Box(centre - half, inner_top, centre + half, outer_top), "top"),
+        drawing.port(top, device["source"], device["source"], "Metal2",
+                     pya.Box(centre - half, outer_bottom, centre + half, inner_bottom), "bottom"),
+        drawing.port(top, device["gate"], device["gate"], "Metal2",
+                     pya.Box(outer_left, middle - half, inner_left, middle + half), "left"),
+        drawing.port(top, plan["ring"], plan["ring"], "Metal1",
+                     pya.Box(inner_right, middle - half, outer_right, middle + half), "right"),
+    ]
