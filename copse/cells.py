@@ -193,6 +193,21 @@ def parse(text):
 
 UNIT = re.compile(r"^(x[a-z0-9]+?)_(\d+)$")
 
+# Nodes and parameters of each kit device that a cell is drawn from
+SHAPES = {"sg13_lv_nmos": (4, ("w", "l")), "sg13_lv_pmos": (4, ("w", "l")),
+          "rppd": (3, ("w", "l")), "cap_cmim": (2, ("w", "l"))}
+
+
+def _check(line):
+    if line.model not in SHAPES:
+        raise CellError(f"{line.name}: no cell draws a {line.model}")
+    nodes, keys = SHAPES[line.model]
+    if len(line.nodes) != nodes:
+        raise CellError(f"{line.name}: a {line.model} needs {nodes} nodes, not {len(line.nodes)}")
+    missing = [key for key in keys if key not in line.params]
+    if missing:
+        raise CellError(f"{line.name}: no {', '.join(missing)}")
+
 
 def _instance(name):
     match = UNIT.match(name)
@@ -212,6 +227,7 @@ def block_cells(text, prefix="lna"):
     groups = {}
     order = []
     for line in lines:
+        _check(line)
         instance, index = _instance(line.name)
         if instance not in groups:
             groups[instance] = []
@@ -236,10 +252,8 @@ def block_cells(text, prefix="lna"):
             plans.append(("mos", [line] if line.name in RF_ARRAYS else mirrors[_mirror_key(line)]))
         elif model == "rppd":
             plans.append(("rppd", members))
-        elif model == "cap_cmim":
-            plans.append(("cmim", members))
         else:
-            raise CellError(f"{instance}: no cell draws a {model}")
+            plans.append(("cmim", members))
 
     cells = []
     for kind, members in plans:
@@ -255,8 +269,6 @@ def block_cells(text, prefix="lna"):
 
 
 def _transistor(line):
-    if len(line.nodes) != 4:
-        raise CellError(f"{line.name}: a transistor needs four nodes")
     fingers = int(round(line.params.get("ng", 1)))
     return Transistor(line.name, fingers, line.params["w"] / fingers, line.params["l"], *line.nodes)
 
@@ -279,8 +291,6 @@ def _rppd(name, members):
         raise CellError(f"{name}: the segments of one string differ in width")
     segments = []
     for index, line in enumerate(sorted(members, key=lambda line: _instance(line.name)[1])):
-        if len(line.nodes) != 3:
-            raise CellError(f"{line.name}: an rppd needs three nodes")
         if segments and line.nodes[0] != segments[-1].second:
             raise CellError(f"{line.name}: the string is not one chain")
         segments.append(Resistor(line.name, line.params["l"], line.nodes[0], line.nodes[1]))

@@ -14,7 +14,7 @@ import pytest
 
 import benchrun
 from conftest import CASES, ROOT, SPEC
-from copse import netlist, spec as specs
+from copse import netlist, size, spec as specs
 from copse.measure import MeasureError, post
 
 DESIGN = specs.load(SPEC)
@@ -71,10 +71,14 @@ def test_noise_routes_agree_on_the_pad(tmp_path):
 
 
 def test_noise_routes_agree_on_the_block(tmp_path, block):
+    # The first Newton step of .op meets a singular matrix inside the block's
+    # rppd strings, which gmin stepping then clears; the runner takes that
+    # warning as a failure, so the block starts with gmin stepping, as the search does.
     offchip = netlist.offchip(DESIGN, DESIGN.block)
-    bench = post.noise_figures(benchrun.run(tmp_path / "sp", "noise", block, offchip), START, STOP, SIGMA, 27.0)
+    bench = post.noise_figures(benchrun.run(tmp_path / "sp", "noise", block, offchip, options=size.OPTIONS),
+                               START, STOP, SIGMA, 27.0)
     route = post.noise_route(benchrun.run(tmp_path / "route", "noise_route", block, offchip,
-                                          params={"tcircuit": 27}), START, STOP, SIGMA, PORT)
+                                          params={"tcircuit": 27}, options=size.OPTIONS), START, STOP, SIGMA, PORT)
     assert route == pytest.approx(bench["nf_mfb_db"], abs=0.2)
     assert 1.0 < route < 6.0
 

@@ -2,8 +2,10 @@
 # test_netlist.py   netlister ports, sizes and refusals
 # ==============================================================================
 
+import json
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -36,11 +38,11 @@ BLOCK = {
     "XMPR": ("b3 pb VDD VDD", "sg13_lv_pmos"),
     "XM3R": ("b3 b3 s3r VSS", "sg13_lv_nmos"),
     "XRR":  ("s3r VSS VSS", "rppd"),
-    "XC3":  ("x g3", "cap_cmim"),
+    "XC3":  ("g3 x", "cap_cmim"),
     "XR3":  ("g3 b3 VSS", "rppd"),
     "XM3":  ("d3 g3 OUT VSS", "sg13_lv_nmos"),
     "XRD":  ("VDD d3 VSS", "rppd"),
-    "XC4":  ("d3 g4", "cap_cmim"),
+    "XC4":  ("g4 d3", "cap_cmim"),
     "XR4":  ("g4 IREF VSS", "rppd"),
     "XM4":  ("OUT g4 VSS VSS", "sg13_lv_nmos"),
 }
@@ -61,6 +63,19 @@ def _parse(text):
     return header[1], header[2:], devices
 
 
+def _merged(devices):
+    """Devices with the segments of an rppd string joined end to end and the
+    units of a cap_cmim taken once, keyed by the instance's own name."""
+    merged = {}
+    for name, nodes, model, params in devices:
+        instance = re.sub(r"_\d+$", "", name)
+        if instance in merged and model == "rppd":
+            merged[instance][0][1] = nodes[1]
+        elif instance not in merged:
+            merged[instance] = [list(nodes), model, params]
+    return {name: (nodes, model, params) for name, (nodes, model, params) in merged.items()}
+
+
 @pytest.mark.parametrize("cell", DESIGN.cells, ids=lambda cell: cell.name)
 def test_ports_and_no_multiplier(cell):
     name, ports, devices = _parse(netlist.render(DESIGN, cell))
@@ -75,7 +90,7 @@ def test_nmos_array_sizes():
     cell = DESIGN.cell("lna_m1")
     _, _, devices = _parse(netlist.render(DESIGN, cell))
     main = [device for device in devices if device[1][1] == "G"]
-    dummies = [device for device in devices if device[1][1] != "G"]
+    dummies = [device for device in devices if device[0].startswith("XD")]
     assert len(main) == 1
     _, nodes, model, params = main[0]
     assert nodes == ["D", "G", "S", "VSS"] and model == cell["model"]
@@ -102,7 +117,11 @@ def test_cmim_array_sizes():
 def test_rppd_string_is_one_chain():
     cell = DESIGN.cell("lna_rf")
     _, _, devices = _parse(netlist.render(DESIGN, cell))
-    assert len(devices) == cell["segments"]
+    dummies = [device for device in devices if device[0].startswith("XD")]
+    devices = [device for device in devices if not device[0].startswith("XD")]
+    assert len(devices) == cell["segments"] and len(dummies) == 2
+    for _, nodes, model, params in dummies:
+        assert nodes == ["VSS", "VSS", "VSS"] and model == "rppd" and params["b"] == "0"
     node = "A"
     for _, nodes, model, params in devices:
         assert model == "rppd" and params["b"] == "0" and nodes[2] == "VSS"
@@ -118,9 +137,15 @@ def test_rppd_string_is_one_chain():
 # ------------------------------------------------------------------------------
 
 def _block(design=DESIGN, name="lna_ssf"):
-    """The first schematic, lna_ssf, unless another candidate is named."""
+    """The first schematic, lna_ssf, unless another candidate is named, with its
+    strings and split capacitors merged."""
     _, ports, devices = _parse(netlist.render(design, design.cell(name)))
-    return ports, {name: (nodes, model, params) for name, nodes, model, params in devices}
+    return ports, _merged(devices)
+
+
+def _lines(design=DESIGN, name="lna_ssf"):
+    _, _, devices = _parse(netlist.render(design, design.cell(name)))
+    return {name: (nodes, model, params) for name, nodes, model, params in devices}
 
 
 def test_block_ports_in_order():
@@ -138,7 +163,7 @@ def test_block_instances_and_nodes():
 def test_block_holds_kit_devices_only():
     text = netlist.render(DESIGN, DESIGN.cell("lna_ssf"))
     lines = [line for line in text.splitlines() if line and not line.startswith(("*", "."))]
-    assert len(lines) == len(BLOCK)
+    assert len(lines) == len(_lines())
     for line in lines:
         words = line.split()
         assert words[0].startswith("X"), line
@@ -148,11 +173,11 @@ def test_block_holds_kit_devices_only():
 
 @pytest.mark.parametrize("name", ["lna_ssf", "lna"])
 def test_block_sizes_follow_the_spec(name):
-    _, devices = _block(name=name)
+    devices = _lines(name=name)
     cell = DESIGN.cell(name)
     for key, values in cell.values.items():
         label = "X" + key.upper()
-        units_of_key = [name for name in devices if name == label or name.startswith(label + "_")]
+        units_of_key = [name for name in devices if name == label or re.fullmatch(label + r"_\d+", name)]
         _, model, params = devices[units_of_key[0]]
         width, length = units.parse(params["w"]), units.parse(params["l"])
         if model.startswith("sg13_lv"):
@@ -160,9 +185,12 @@ def test_block_sizes_follow_the_spec(name):
             assert length == pytest.approx(values["length"]), key
             assert int(params["ng"]) == values["fingers"], key
         elif model == "rppd":
-            assert params["b"] == "0" and width == pytest.approx(values["width"]), key
+            # every segment carries its own heads
+            lengths = {devices[unit][2]["l"] for unit in units_of_key}
+            assert params["b"] == "0" and width == pytest.approx(values["width"]) and len(lengths) == 1, key
             assert round(length / specs.GRID) * specs.GRID == pytest.approx(length, abs=1e-15), key
-            resistance = netlist.rppd_resistance(width, length)
+            assert length <= netlist.RPPD_SEGMENT or key in netlist.SINGLE, key
+            resistance = len(units_of_key) * netlist.rppd_resistance(width, length)
             assert resistance == pytest.approx(values["resistance"], rel=2e-3), key
         else:
             assert width == length, key
@@ -170,10 +198,26 @@ def test_block_sizes_follow_the_spec(name):
             assert total == pytest.approx(values["capacitance"], rel=2e-3, abs=0), key
 
 
+@pytest.mark.parametrize("name", ["lna_ssf", "lna"])
+def test_strings_run_in_series(name):
+    devices = _lines(name=name)
+    strings = {}
+    for label, (nodes, model, _) in devices.items():
+        match = re.fullmatch(r"(X\w+?)_(\d+)", label)
+        if model == "rppd" and match:
+            strings.setdefault(match.group(1), []).append((int(match.group(2)), nodes))
+    assert strings
+    for label, segments in strings.items():
+        segments.sort()
+        assert [index for index, _ in segments] == list(range(1, len(segments) + 1)), label
+        for (_, first), (_, second) in zip(segments, segments[1:]):
+            assert first[1] == second[0] and first[1] not in ("VSS", "VDD"), label
+
+
 def test_large_capacitance_is_split_into_equal_units():
     data = specs.parse(SPEC.read_text().replace('cp   = { capacitance = "2000f" }',
                                                  'cp   = { capacitance = "20p" }'))
-    _, devices = _block(data)
+    devices = _lines(data)
     units_of_cp = sorted(name for name in devices if name.startswith("XCP"))
     assert units_of_cp == ["XCP_1", "XCP_2", "XCP_3"]
     sides = {devices[name][2]["w"] for name in units_of_cp}
@@ -231,13 +275,13 @@ def test_build_writes_the_block_and_offchip_without_layout(tmp_path, capsys):
 # Second route: the netlisted passives in ngspice at tt
 # ------------------------------------------------------------------------------
 
-PASSIVES = ("rf", "r3", "cp", "cm")
+PASSIVES = ("rf", "rd", "cp", "cm")
 
 
 def test_passives_simulate_to_the_spec(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")), "the kit is missing"
-    _, devices = _block()
+    devices = _lines()
     sizes = {key: devices["X" + key.upper()][2] for key in PASSIVES}
     resistors = [key for key in PASSIVES if key.startswith("r")]
     capacitors = [key for key in PASSIVES if key.startswith("c")]
@@ -267,15 +311,41 @@ def test_passives_simulate_to_the_spec(tmp_path):
         assert simulated[f"c_{key}"][0] == pytest.approx(cell[key]["capacitance"], rel=0.01, abs=0), key
 
 
+def test_a_string_of_segments_simulates_to_the_spec(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    devices = _lines()
+    segments = sorted(name for name in devices if re.fullmatch(r"XR3_\d+", name))
+    assert len(segments) > 1
+    res, _ = ngspice.library("ihp-sg13g2", "cornerRES")
+    deck = ["* the string xr3 of lna_ssf as netlisted", f'.lib "{res}" res_typ', ".temp 27", "v1 a 0 0.1"]
+    for index, name in enumerate(segments):
+        first = "a" if index == 0 else f"n{index}"
+        second = "0" if index == len(segments) - 1 else f"n{index + 1}"
+        params = devices[name][2]
+        deck.append(f"x{index} {first} {second} 0 rppd w={params['w']} l={params['l']} b=0")
+    deck += [".control", "set wr_vecnames", "set wr_singlescale", "op", "let r = -0.1 / i(v1)",
+             "wrdata op.txt r", ".endc", ".end"]
+    folder = ngspice.prepare(tmp_path / "string", "ihp-sg13g2")
+    ngspice.run(folder, "deck.spice", "\n".join(deck) + "\n")
+    simulated = ngspice.read_table(folder / "op.txt", ["r"])["r"][0]
+    assert simulated == pytest.approx(DESIGN.cell("lna_ssf")["r3"]["resistance"], rel=0.01)
+
+
 def test_written_files_match_render(tmp_path):
     folder = tmp_path / "cells"
     paths = netlist.write(DESIGN, folder)
     expected = [folder / f"{cell.name}.spice" for cell in DESIGN.cells if cell not in DESIGN.candidates()]
     expected += [tmp_path / "candidates" / f"{cell.name}.spice" for cell in DESIGN.candidates()]
-    assert sorted(paths) == sorted(expected + [folder / "lna.spice"])
+    planned = netlist.device_cells(DESIGN)
+    devices = [folder / f"{plan.name}.spice" for plan in planned]
+    assert sorted(paths) == sorted(expected + devices + [folder / "lna.spice", folder / netlist.MANIFEST])
     for path in expected:
         assert path.read_text() == netlist.render(DESIGN, DESIGN.cell(path.stem))
+    for path, plan in zip(devices, planned):
+        assert path.read_text() == netlist.render_plan(DESIGN, plan)
     assert (folder / "lna.spice").read_text() == netlist.render(DESIGN, DESIGN.block)
+    manifest = json.loads((folder / netlist.MANIFEST).read_text())
+    assert [plan["name"] for plan in manifest["cells"]] == ["lna_m1", "lna_cm", "lna_rf"] + [plan.name for plan in planned]
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -341,7 +411,7 @@ def test_each_tiler_run_has_its_own_temp_folder(tmp_path, monkeypatch):
         seen.append(env["TMPDIR"])
         assert pathlib.Path(env["TMPDIR"]).is_dir()
         out = pathlib.Path(next(word for word in command if word.startswith("out="))[4:])
-        for name in ("lna_m1", "lna_cm", "lna_rf"):
+        for name in next(word for word in command if word.startswith("cells="))[6:].split(","):
             (out / f"{name}.gds").write_bytes(b"")
         return subprocess.CompletedProcess(command, 0)
 
@@ -359,14 +429,14 @@ def test_each_tiler_run_has_its_own_temp_folder(tmp_path, monkeypatch):
 
 def _candidate(name):
     _, _, devices = _parse(netlist.render(DESIGN, DESIGN.cell(name)))
-    return {name: (" ".join(nodes), model) for name, nodes, model, _ in devices}
+    return {name: (" ".join(nodes), model) for name, (nodes, model, _) in _merged(devices).items()}
 
 
 @pytest.mark.parametrize("name", ["lna_ssf_held", "lna_pushpull_held"])
 def test_held_core_feedback_is_dc_blocked(name):
     devices = _candidate(name)
     assert devices["XRF"] == ("x xf VSS", "rppd")
-    assert devices["XCF"] == ("xf RFIN", "cap_cmim")
+    assert devices["XCF"] == ("RFIN xf", "cap_cmim")
     assert devices["XRG"] == ("RFIN IREF VSS", "rppd")
 
 
