@@ -8,7 +8,7 @@ SPEC     ?= specs/uwb_rx.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all venv cells extract test signoff margins settle study clean
+.PHONY: all venv cells extract wiring test signoff margins settle study clean
 
 all: signoff
 
@@ -36,6 +36,15 @@ cells: venv
 
 extract: venv
 	$(PYTHON) -m copse extract --device sg13_lv_nmos --L 0.13u --corners cornerMOSlv --jobs 2
+
+# Per-finger wiring of the signal arrays, by capacitor sum and by .ac against
+# the split schematic, each at its point in the block's schematic .op. It
+# reads the cells of make cells.
+ARRAYS := lna_xm1 lna_xm2 lna_xmp lna_xm3 lna_xm4
+
+wiring: venv
+	for cell in $(ARRAYS); do signoff extract signoff/lna.toml $$cell || exit 1; done
+	$(PYTHON) -m copse.measure.wiring $(ARRAYS)
 
 # ------------------------------------------------------------------------------
 # Schematic runs outside CI
