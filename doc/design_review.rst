@@ -487,3 +487,83 @@ the open item that holds it.
      - Give the benches' IREF a compliance, and make the op bench fail when
        v(iref) lies outside 0 to VDD.
      - Not run in the project (copse:study:crossings).
+
+6 Review of the layout plan
+===========================
+
+The layout plan (device cells, floorplan, routing budget and the extraction in
+the sizing loop) was given with the requirements to one reviewer who had no part
+in it. The reviewer worked cases at ss_hot with the kit's models, Magic's
+extraction of two Metal3 tracks and the kit's rule decks, and each finding below
+changed the plan. The device cells are built and signed off one by one first, so
+several findings are covered only once the block is laid out and sized against
+its extraction, and the open item that holds each is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 39
+     - The routing budget counts capacitance to ground only. At ss_hot, coupling
+       costs 0.055 dB of S21 per fF from x to gp (4.5 times x to ground), 0.026
+       dB from g3 to d3, 0.023 dB from x to d3 and 0.025 dB from RFIN to OUT.
+       Two 0.5 um Metal3 tracks at the least space couple 0.22 fF/um, and 20 um
+       of the TopMetal2 VDD strap across xc3 adds 12.8 fF to g3 (0.19 dB).
+     - major
+     - Coupling budgets per pair (x-gp 1 fF, g3-d3 2 fF, x-d3 2 fF, RFIN-OUT
+       1 fF), their tracks at least 1 um apart or shielded by VSS, and no
+       TopMetal2 over a top plate on g3, g4 or RFIN.
+     - Not run yet: the block is not routed. The pair sums from the block's
+       extracted netlist come with the block layout (copse:layout:*). The
+       device cells keep every top plate free of metal above and below.
+   * - 40
+     - signoff simulates each finger as its own device with pre_layout = 0,
+       which alone moves Cgd of the lna_m1 geometry from 81.8 to 96.0 fF, so
+       an array test against the ng = N schematic fails for any drawing. Split
+       in the block, the five signal arrays cost 0.09 dB of S21 and take S11
+       from -14.08 to -13.27 dB at ss_hot.
+     - major
+     - Measure the arrays' wiring against a split schematic or from the
+       extracted coupling capacitors, and write the parasitic view finger by
+       finger.
+     - copse.measure.wiring gives the added Cgg, Cgd and Cdd per finger by an
+       .ac run of the extracted netlist against its split schematic and by the
+       sum of its capacitors (tests/test_wiring.py, which also reads lna_m1 at
+       0.135 fF a finger drain to gate). The view is not built yet
+       (copse:view:*).
+   * - 41
+     - signoff extracts with Magic's typical style at every corner. The kit's
+       hrhc variant is 9 to 17 % higher on sidewall, poly, Metal5 and sheet
+       resistance, which costs 0.15 to 0.18 dB more at ss_hot, unseen.
+     - major
+     - Carry the wiring 10 % high in the ss_hot view, and extract the block
+       once with the hrhc style as the project's own check.
+     - Not run yet: the block is not laid out (copse:study:hrhc and
+       copse:view:*).
+   * - 42
+     - With the extraction in the view and the 1 dB S21 margin still a hard
+       constraint, the view must reach 13 dB, about 14.8 dB on the schematic,
+       against a best of 13.84 dB at ss_hot in six rounds.
+     - major
+     - An S21 margin of 0.5 dB on the view, and s21_mc held at tt on its own.
+     - Not run yet: the sizing on the view is not built (copse:view:*).
+   * - 43
+     - An rppd is 260 l/(w + 0.012 um) plus 35 ohm um/w a head, and LVS sums
+       the length of series segments within 1 %. xrf in two segments reads
+       35 ohm high (+3.9 %), and holding its value instead shortens it by
+       0.27 um (-4.1 %, a property error). The 20 kohm strings at 1 um in four
+       segments miss by -1.05 %.
+     - major
+     - The netlister writes each string as exactly the segments that the tiler
+       draws, each segment sized for its share with its own heads, and xrf and
+       xrg stay single.
+     - tests/test_netlist.py (every string in series, each segment at most
+       20 um long but xrf and xrg, the summed value within 0.2 % and one string
+       simulated within 1 %); ``signoff run`` (lvs of every rppd cell with no
+       property error). The extracted xrf of the block comes with the block
+       layout.
