@@ -46,7 +46,7 @@ The `copse` command reads files and writes files, so each step can be rerun alon
 
 | command | state | what it does |
 |---|---|---|
-| `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister), `build/cells/CELL.gds` of the central cells (tiler) and `build/benches/offchip.spice`, all from `specs/uwb_rx.toml` |
+| `copse build [CELL ...]` | built | writes `build/cells/CELL.spice` (netlister), `build/cells/CELL.gds` and `CELL.ports.json` (tiler) of the central cells and of every device cell of the block, and `build/benches/offchip.spice`, all from `specs/uwb_rx.toml` |
 | `copse verify` | built | runs `signoff run signoff/lna.toml` unchanged |
 | `copse extract` | built | device tables per corner in `build/extract/`, the model fit, four second-route checks and the induced gate noise decision |
 | `copse bound` | built | the optimum-network NF of eq. (24) over the pulse spectrum and over the band, its rho sweep and the optimum network |
@@ -85,16 +85,36 @@ written by the netlister from the sizes in `specs/uwb_rx.toml` (ports RFIN, OUT,
 IREF, VDD, VSS). The spec holds every candidate of the topology study and the
 best point of each search, and its key `block.lna` chooses the one written as
 `build/cells/lna.spice`; `copse build --block NAME` writes another. A candidate
-may carry its own La and IREF, which go into `build/benches/offchip.spice`. It has a schematic and benches, and no layout yet. It is tiled later from
-central cells whose sizes are given in the same spec. The spec is checked before
-anything is written, so a garbled spec writes nothing.
+may carry its own La and IREF, which go into `build/benches/offchip.spice`. The
+spec is checked before anything is written, so a garbled spec writes nothing.
 
-| cell | kind | ports | first size |
+Every device of the block is drawn and signed off as a cell of its own before the
+block is assembled. The cells are planned from the block's netlist
+(copse/cells.py), so the schematic that the netlister writes for each cell and the
+layout that the tiler draws come from one set of numbers, listed in
+`build/cells/cells.json`. A transistor array is folded into rows of at most 40
+fingers, each row with a dummy finger at both ends. An rppd over 20 um long is
+written and drawn as equal segments in series (xrf and xrg stay single), with a
+dummy segment each side. A capacitor over 75 um a side is split into equal square
+units. Devices that share a model, finger, length, gate, source and bulk (the
+mirrors xmnd with xmn2 and xmq0 with xmp1) share one cell, side by side. The top
+plate of every cap_cmim faces the node that tolerates the least capacitance. The
+cells are named after their instances (lna_xm1 to lna_xr4), and doc/cells.rst
+lists each with its size, area and extracted wiring. The block itself has a
+schematic and benches, and no layout yet.
+
+| cell | kind | ports | size |
 |---|---|---|---|
-| lna | held current-reuse core, super source follower | RFIN OUT IREF VDD VSS | 4.3 to 4.6 mA at the five corners, IREF 200 uA |
-| lna_m1 | unit-finger sg13_lv_nmos array, one dummy finger a side, ptap ring | D G S VSS | 40 fingers of 5 um, L = 0.13 um |
+| lna | held current-reuse core, super source follower | RFIN OUT IREF VDD VSS | 4.4 mA at tt, IREF 200 uA |
+| lna_m1 | unit-finger sg13_lv_nmos array, gate ring, one dummy finger a side, ptap ring | D G S VSS | 40 fingers of 5 um, L = 0.13 um |
 | lna_cm | cap_cmim unit array | TOP BOT | 2 x 2 units of 5 x 5 um |
-| lna_rf | rppd string with bar 0, ptap ring | A B VSS | 2 segments of 2 x 1.4 um |
+| lna_rf | rppd string with bar 0, a dummy segment each side, ptap ring | A B VSS | 2 segments of 2 x 1.4 um |
+| lna_x... | one cell for each device or mirror of lna | the nets of its terminals | as in lna |
+
+`make wiring` (after `make cells`) extracts the five signal arrays and prints
+their wiring capacitance per finger by two routes, the sum of the extracted
+capacitors and an .ac run against the split schematic, each at the array's own
+operating point at tt, beside the goal of half of lna_m1's wiring.
 
 The benches under `benches/` (op, sp, noise, ip3, p1db) are plain ngspice decks
 that signoff runs at every corner, with post scripts that call `copse.measure`.
