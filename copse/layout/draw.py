@@ -55,6 +55,7 @@ LAYERS = {
     "Metal1.pin":   (8, 2),
     "Metal1.text":  (8, 25),
     "pSD":          (14, 0),
+    "NWell":        (31, 0),
     "Via1":         (19, 0),
     "Metal2":       (10, 0),
     "Metal2.pin":   (10, 2),
@@ -151,8 +152,8 @@ def _contact_row(cell, start, stop, across, horizontal):
             box(cell, "Cont", across, low, across + CONTACT, low + CONTACT)
 
 
-def ptap_ring(cell, inner, width, implant=PSD_OVER_ACTIV):
-    """A ptap ring of Activ and Metal1 whose inner edge is the box inner; returns its outer box."""
+def _tap_bars(cell, inner, width):
+    """Activ, Metal1 and contacts of a tap ring whose inner edge is the box inner."""
     left, bottom = inner.left - width, inner.bottom - width
     right, top = inner.right + width, inner.top + width
 
@@ -167,12 +168,6 @@ def ptap_ring(cell, inner, width, implant=PSD_OVER_ACTIV):
         box(cell, "Activ", *bar)
         box(cell, "Metal1", *bar)
 
-    # implant
-    region = pya.Region(pya.Box(left - implant, bottom - implant, right + implant, top + implant))
-    region -= pya.Region(pya.Box(inner.left + implant, inner.bottom + implant,
-                                 inner.right - implant, inner.top - implant))
-    cell.shapes(layer(cell.layout(), "pSD")).insert(region)
-
     # contacts
     # The side rows stop a contact space short of the top and bottom rows.
     inset = (width - CONTACT) // 2
@@ -183,3 +178,22 @@ def ptap_ring(cell, inner, width, implant=PSD_OVER_ACTIV):
     _contact_row(cell, side_start, side_stop, left + inset, False)
     _contact_row(cell, side_start, side_stop, right - inset - CONTACT, False)
     return pya.Box(left, bottom, right, top)
+
+
+def ptap_ring(cell, inner, width, implant=PSD_OVER_ACTIV):
+    """A ptap ring of Activ and Metal1 whose inner edge is the box inner; returns its outer box."""
+    outer = _tap_bars(cell, inner, width)
+
+    # implant
+    region = pya.Region(outer.enlarged(implant, implant))
+    region -= pya.Region(pya.Box(inner.left + implant, inner.bottom + implant,
+                                 inner.right - implant, inner.top - implant))
+    cell.shapes(layer(cell.layout(), "pSD")).insert(region)
+    return outer
+
+
+def ntap_ring(cell, inner, width, well):
+    """An ntap ring in an NWell that covers it and all it encloses, by well; returns its outer box."""
+    outer = _tap_bars(cell, inner, width)
+    cell.shapes(layer(cell.layout(), "NWell")).insert(outer.enlarged(well, well))
+    return outer
