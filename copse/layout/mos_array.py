@@ -459,6 +459,13 @@ def _segments(row, devices, pitch):
     return placed
 
 
+def _drain_column(column, count):
+    """Whether a column of a segment is on the drain; -1 and count + 1 are the dummies' outer ones."""
+    if column == count + 1:
+        return count % 2 == 1
+    return column > 0 and column % 2 == 1
+
+
 def _draw_row(frame, placed, pair, single, levels, gate_left, gate_right):
     """One row in its own frame; returns its drain runs, source run and gate bar end."""
     pitch = pair.pitch
@@ -480,11 +487,7 @@ def _draw_row(frame, placed, pair, single, levels, gate_left, gate_right):
         drain_columns = []
         for column in range(-1, count + 2):
             centre = x + first_column + column * pitch
-            if column == count + 1:
-                drain = count % 2 == 1
-            else:
-                drain = column % 2 == 1 and column > 0
-            if drain:
+            if _drain_column(column, count):
                 bottom, top = levels.drain_pad
                 frame.box("Metal2", centre - half, levels.drain[1] - STUB_OVERLAP, centre + half, top)
                 drain_columns.append(centre)
@@ -608,12 +611,14 @@ def draw_rows(layout, plan):
     left_span = [min(box.bottom for box in gate_bars), max(box.top for box in gate_bars)]
     right_span = list(left_span)
     drain_ports = []
+    diode = False
     for key in drain_levels:
         _, bottom, top_edge = key
         for net, (left, right) in sorted(straps[key].items(), key=lambda item: item[1]):
             if net == gate and left == min(run[0] for run in straps[key].values()):
                 left = left_join[0]
                 gate_pin = (bottom, top_edge)
+                diode = True
                 _cuts(top, "Via1", left_join[0] + ENDCAP, bottom + ENDCAP, left_join[1] - ENDCAP,
                       top_edge - ENDCAP, VIA, VIA_SPACE)
             elif net == gate:
@@ -686,8 +691,9 @@ def draw_rows(layout, plan):
 
     ports = []
     drawing.box(top, "Metal2", outer.left, gate_pin[0], left_join[1], gate_pin[1])
-    _cuts(top, "Via1", left_join[0] + ENDCAP, gate_pin[0] + ENDCAP, left_join[1] - ENDCAP,
-          gate_pin[1] - ENDCAP, VIA, VIA_SPACE)
+    if not diode:
+        _cuts(top, "Via1", left_join[0] + ENDCAP, gate_pin[0] + ENDCAP, left_join[1] - ENDCAP,
+              gate_pin[1] - ENDCAP, VIA, VIA_SPACE)
     ports.append(drawing.port(top, gate, gate, "Metal2",
                               pya.Box(outer.left, gate_pin[0], inner.left, gate_pin[1]), "left"))
 
