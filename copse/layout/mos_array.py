@@ -122,7 +122,6 @@ class Unit:
         self.bottom = min(box.bottom for box in activ)
         self.top = max(box.top for box in activ)
         self.poly_bottom = min(bottom for _, bottom, _, _ in poly)
-        self.poly_top = max(top for _, _, _, top in poly)
         self.pitch = self.columns[1] - self.columns[0]
 
 
