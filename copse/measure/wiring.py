@@ -111,6 +111,7 @@ class Netlist:
     devices:     tuple
     capacitors:  tuple
     resistors:   tuple
+    grounded:    tuple = ()     # nets that signoff ties to node 0, such as the substrate of a PMOS cell
 
     def port(self, name):
         for port in self.ports:
@@ -177,7 +178,7 @@ def read(path):
         raise WiringError(f"{path}: cannot read ({error.strerror})") from None
 
     name, ports, closed = None, (), False
-    devices, capacitors, resistors = [], [], []
+    devices, capacitors, resistors, ties = [], [], [], []
     for number, line in _logical_lines(path, text):
         words = line.split()
         keyword = words[0].lower()
@@ -202,8 +203,12 @@ def read(path):
             capacitors.append(_element(path, number, line, words))
         elif keyword.startswith("rw"):
             resistors.append(_element(path, number, line, words))
+        elif keyword.startswith("r") and len(words) == 4 and words[2] == "0":
+            # signoff ties a cell's untapped substrate to ground (Rsubstrate, and Rfloat across it)
+            _number(path, number, words[3], line)
+            ties.append((words[1], number))
         else:
-            raise WiringError(f"{path}:{number}: not a device, Cw or Rw line: {line[:80]}")
+            raise WiringError(f"{path}:{number}: not a device, Cw, Rw or ground tie line: {line[:80]}")
 
     if name is None:
         raise WiringError(f"{path}: holds no subcircuit")
@@ -211,17 +216,26 @@ def read(path):
         raise WiringError(f"{path}: {name} has no .ends")
     if not devices:
         raise WiringError(f"{path}: {name} holds no device")
-    netlist = Netlist(path, name, ports, tuple(devices), tuple(capacitors), tuple(resistors))
+    grounded = tuple(dict.fromkeys(net(node) for node, _ in ties))
+    for node, number in ties:
+        if any(same(port, net(node)) for port in ports):
+            raise WiringError(f"{path}:{number}: the port {net(node)} is tied to ground")
+    netlist = Netlist(path, name, ports, tuple(devices), tuple(capacitors), tuple(resistors), grounded)
 
-    # every net must be a port, so that route 2 can hold it
+    # every net must be a port, or tied to ground, so that route 2 can hold it
     for device in devices:
         for node in device.nodes:
             _port_of(netlist, node, device.number)
     for element in capacitors + resistors:
         for node in (element.first, element.second):
-            _port_of(netlist, node, element.number)
+            if not _grounded(netlist, node):
+                _port_of(netlist, node, element.number)
     _joined(netlist)
     return netlist
+
+
+def _grounded(netlist, node):
+    return any(same(net(node), name) for name in netlist.grounded)
 
 
 def _joined(netlist):
@@ -240,7 +254,7 @@ def _joined(netlist):
         parent[root(resistor.first)] = root(resistor.second)
     for number, node in ([(device.number, node) for device in netlist.devices for node in device.nodes]
                          + [(element.number, node) for element in netlist.capacitors
-                            for node in (element.first, element.second)]):
+                            for node in (element.first, element.second) if not _grounded(netlist, node)]):
         port = _port_of(netlist, node, number)
         if root(node) != root(port):
             raise WiringError(f"{netlist.path}:{number}: node {node} is not joined to port {port} "
