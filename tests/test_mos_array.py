@@ -81,8 +81,8 @@ def _channels(layout, top):
     return sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: (box.bottom, box.left))
 
 
-def _nets(layout, top):
-    """Metal and poly of each labelled net, traced through contacts and vias alone."""
+def _net_layers(layout, top):
+    """Metal and poly of each labelled net by layer, traced through contacts and vias alone."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     made = {name: extractor.make_layer(layout.layer(*LAYERS[name]), name)
             for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")}
@@ -98,10 +98,19 @@ def _nets(layout, top):
     found = {}
     for net in extractor.netlist().circuit_by_name(top.name).each_net():
         if net.name:
-            shapes = kdb.Region()
+            layers = found.setdefault(net.name, {})
             for name in ("GatPoly", "Metal1", "Metal2", "Metal3"):
-                shapes += extractor.shapes_of_net(net, made[name], True)
-            found[net.name] = found.get(net.name, kdb.Region()) + shapes
+                layers[name] = layers.get(name, kdb.Region()) + extractor.shapes_of_net(net, made[name], True)
+    return found
+
+
+def _nets(layout, top):
+    """Metal and poly of each labelled net, all layers in one region."""
+    found = {}
+    for net, layers in _net_layers(layout, top).items():
+        found[net] = kdb.Region()
+        for shapes in layers.values():
+            found[net] += shapes
     return found
 
 
@@ -158,7 +167,7 @@ def test_pmos_sits_in_an_nwell_with_an_ntap_ring_a_micron_wide(drawn):
     outer = ring.bbox()
     assert ring.area() == outer.area() - outer.enlarged(-1000, -1000).area()
     ports = {port["name"]: port for port in tilerun.ports(drawn, "tpmos")}
-    assert ports["VDD"]["layer"] == "Metal1"
+    assert (ports["VDD"]["layer"], ports["VDD"]["side"]) == ("Metal2", "top")
 
 
 def test_nmos_has_no_nwell_and_a_ptap_ring(drawn):
@@ -166,6 +175,58 @@ def test_nmos_has_no_nwell_and_a_ptap_ring(drawn):
     assert _region(layout, top, "NWell").is_empty()
     activ = _region(layout, top, "Activ")
     assert (activ & _region(layout, top, "pSD")).merged().count() == 1
+
+
+@pytest.mark.parametrize("name, width, side", [("t40", 500, "top"), ("t41", 3000, "bottom")])
+def test_rf_sources_on_the_ring_take_their_port_on_the_first_rows_strap(drawn, name, width, side):
+    layout, top = _flat(drawn, name)
+    ring = (_region(layout, top, "Activ") & _region(layout, top, "pSD")).merged()
+    outer = ring.bbox()
+    assert ring.area() == outer.area() - outer.enlarged(-width, -width).area()
+    ports = {port["name"]: port for port in tilerun.ports(drawn, name)}
+    assert (ports["VSS"]["layer"], ports["VSS"]["side"]) == ("Metal2", side)
+
+
+# ------------------------------------------------------------------------------
+# Gate feed of the rf style
+# ------------------------------------------------------------------------------
+
+def _gate_contact_rows(layout, top, gate):
+    contacts = _region(layout, top, "Cont") & _net_layers(layout, top)[gate]["GatPoly"]
+    return sorted({polygon.bbox().bottom for polygon in contacts.each()})
+
+
+@pytest.mark.parametrize("name, rows", [("t40", 3), ("t41", 6), ("tpmos", 3)])
+def test_rf_gate_bar_takes_three_contact_rows(drawn, name, rows):
+    layout, top = _flat(drawn, name)
+    assert len(_gate_contact_rows(layout, top, "g")) == rows
+
+
+@pytest.mark.parametrize("name", ["t40", "t41", "tpmos"])
+def test_rf_gate_feed_holds_no_metal_narrower_than_its_bar(drawn, name):
+    # An opening by just under half the bar's width leaves every part of a
+    # wide feed, and takes away any narrow one.
+    layout, top = _flat(drawn, name)
+    gate = _net_layers(layout, top)["g"]
+    half = 745
+    for metal in ("Metal1", "Metal2"):
+        shapes = gate[metal].merged()
+        assert not shapes.is_empty()
+        assert (shapes - shapes.sized(-half).sized(half)).is_empty(), metal
+
+
+@pytest.mark.parametrize("name", ["t40", "t41", "tpmos"])
+def test_rf_gate_port_lands_through_a_via_array(drawn, name):
+    # at least 30 cuts, so that they add under 0.3 ohm at Magic's 9 ohm a cut
+    layout, top = _flat(drawn, name)
+    gate = _net_layers(layout, top)["g"]
+    landing = gate["Metal1"] & gate["Metal2"]
+    assert (_region(layout, top, "Via1") & landing).count() >= 30
+
+
+def test_bias_gate_keeps_its_single_contact_row(drawn):
+    layout, top = _flat(drawn, "tmirror")
+    assert len(_gate_contact_rows(layout, top, "bias")) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -200,6 +261,8 @@ REFUSED = {
     "model":         (dict(GOOD["t40"], model="sg13_hv_nmos"), "no PCell draws"),
     "rows_short":    (dict(GOOD["t41"], rows=[[{"device": 0, "fingers": 21}], [{"device": 0, "fingers": 19}]]),
                       "draw 40 fingers of xm, which has 41"),
+    "rf_diode":      (_edited(GOOD["t40"], drain="g"), "the rf style draws one device with its drain off its gate"),
+    "rf_two":        (dict(GOOD["tmirror"], style="rf"), "the rf style draws one device with its drain off its gate"),
 }
 
 

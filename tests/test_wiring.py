@@ -67,7 +67,7 @@ def test_missing_netlist_fails(tmp_path):
     (HEADER + FINGER, "has no .ends"),
     (FINGER + HEADER + ".ends\n", "outside the subcircuit"),
     (HEADER + FINGER + ".ends\nCw0 D G 1f\n", "outside the subcircuit"),
-    (HEADER + FINGER + "L1 D G 1n\n.ends\n", "not a device, Cw or Rw line"),
+    (HEADER + FINGER + "L1 D G 1n\n.ends\n", "not a device, Cw, Rw or ground tie line"),
     (HEADER + FINGER + "Rw0 D__a G__a 5\n.ends\n", "joins nets D and G"),
     (HEADER + FINGER + "Rw0 D D__a 5\nCw0 D__b G 1f\n.ends\n", "node D__b is not joined to port D"),
     (HEADER + FINGER + "Cw0 D__a n1 1f\n.ends\n", "net n1 is not a port"),
@@ -147,6 +147,86 @@ def test_unequal_fingers_fail(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Lead resistance
+# ------------------------------------------------------------------------------
+
+def _resistors(*branches):
+    return [wiring.Element(f"Rw{index}", first, second, value, index)
+            for index, (first, second, value) in enumerate(branches)]
+
+
+def _reversed(branches):
+    return [(second, first, value) for first, second, value in reversed(branches)]
+
+
+SERIES   = [("P", "a", 0.5), ("a", "T", 1.5)]
+PARALLEL = [("P", "T", 3.0), ("P", "a", 1.0), ("a", "T", 0.5)]
+BRIDGE   = [("P", "a", 1.0), ("P", "b", 2.0), ("a", "T", 2.0), ("b", "T", 1.0), ("a", "b", 1.0)]
+
+
+@pytest.mark.parametrize("branches, sinks, expected", [
+    (SERIES, ["T"], 2.0),
+    (PARALLEL, ["T"], 1.0),
+    (BRIDGE, ["T"], 1.4),
+    # two terminal nodes taken as one: the branch between them carries nothing
+    ([("P", "t0", 11.2257), ("P", "t1", 11.0064), ("t0", "t1", 4.77256)], ["t0", "t1"], 5.55748),
+    ([("P", "t0", 1.0), ("P", "t1", 3.0)], ["t0", "t1"], 0.75),
+    ([("P", "t0", 1.0), ("P", "t1", 3.0)], ["t1", "t0"], 0.75),
+])
+def test_lead_of_a_hand_network(branches, sinks, expected):
+    assert wiring.resistance(_resistors(*branches), "P", sinks) == pytest.approx(expected, rel=1e-5)
+    assert wiring.resistance(_resistors(*_reversed(branches)), "p", [sink.upper() for sink in sinks]) \
+        == pytest.approx(expected, rel=1e-5)
+
+
+def test_lead_through_a_zero_ohm_element_and_from_a_terminal():
+    assert wiring.resistance(_resistors(("P", "a", 0.0), ("a", "T", 2.0)), "P", ["T"]) == pytest.approx(2.0)
+    assert wiring.resistance(_resistors(("P", "T", 2.0)), "P", ["P"]) == 0.0
+
+
+@pytest.mark.parametrize("branches, sinks, message", [
+    ([("P", "a", 1.0), ("b", "T", 1.0)], ["T"], "port p has no path to any terminal"),
+    ([("P", "t0", 1.0), ("b", "t1", 1.0)], ["t0", "t1"], "port p has no path to terminals t1"),
+    ([("P", "T", -1.0)], ["T"], "negative value"),
+    ([("P", "T", 1.0)], [], "no terminal node"),
+])
+def test_lead_that_cannot_be_solved_fails(branches, sinks, message):
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.resistance(_resistors(*branches), "P", sinks)
+
+
+def test_leads_of_a_hand_netlist():
+    leads = wiring.leads(wiring.read(CASES / "wiring_leads.spice"), ARRAY)
+    assert leads.gate == pytest.approx(1.4) and leads.drain == pytest.approx(1.0)
+    assert leads.source == pytest.approx(2.0)
+
+
+def test_leads_ignore_the_order_of_lines(tmp_path):
+    lines = (CASES / "wiring_leads.spice").read_text().splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    resistors = [line.split() for line in lines if line.startswith("Rw")]
+    swapped = [" ".join([words[0], words[2], words[1], words[3]]) for words in reversed(resistors)]
+    text = "\n".join(lines[:3] + devices[::-1] + swapped + lines[-1:]) + "\n"
+    assert wiring.leads(wiring.read(_netlist(tmp_path, text)), ARRAY) \
+        == wiring.leads(wiring.read(CASES / "wiring_leads.spice"), ARRAY)
+
+
+def test_source_lead_on_the_ring_leaves_out_the_bulk_terminals(tmp_path):
+    text = (".subckt hand D G VDD\n"
+            "X0 D__a G VDD__s VDD__b sg13_lv_pmos w=5u l=0.13u\n"
+            "Rw0 VDD VDD__s 1\nRw1 VDD VDD__b 0.1\nRw2 D D__a 0.5\n.ends\n")
+    leads = wiring.leads(wiring.read(_netlist(tmp_path, text)), wiring.Terminals("D", "G", "VDD", "VDD"))
+    assert (leads.gate, leads.drain, leads.source) == pytest.approx((0.0, 0.5, 1.0))
+
+
+def test_lead_goals_by_cell():
+    assert wiring.lead_goals("lna_xm1") == wiring.Leads(1.0, None, 0.32)
+    assert wiring.lead_goals("lna_xm2") == wiring.Leads(1.0, None, None)
+    assert wiring.met(1.0, wiring.GATE_LEAD) and not wiring.met(1.0001, wiring.GATE_LEAD)
+    assert wiring.met(0.32, 0.32) and not wiring.met(0.3201, 0.32)
+
+
+# ------------------------------------------------------------------------------
 # Split schematic, agreement and goals
 # ------------------------------------------------------------------------------
 
@@ -211,6 +291,18 @@ def test_command_prints_both_routes(tmp_path, kit, capsys):
     printed = capsys.readouterr().out
     assert status == 0 and "the routes agree within 20 %" in printed
     assert re.search(r"^  Cgd +10\.0000 +(9\.9|10\.0)\d* +[+-]0\.\d% +0\.0675 over$", printed, re.MULTILINE)
+    assert re.search(r"^  gate +1\.0000 +1\.0000 met$", printed, re.MULTILINE)
+    assert re.search(r"^  source +1\.0000$", printed, re.MULTILINE)
+
+
+def test_command_reports_a_gate_lead_just_over_its_goal(tmp_path, kit, capsys):
+    text = (CASES / "wiring_one_device.spice").read_text().replace("Rw0 G G__a 1\n", "Rw0 G G__a 1.0001\n")
+    path = tmp_path / "wiring_one_device.spice"
+    path.write_text(text)
+    status = wiring.main(["wiring_one_device", "--netlist", str(path), "--nets", "D", "G", "S", "VSS",
+                          "--vgs", "0.55", "--vds", "0.6", "--runs", str(tmp_path / "runs")])
+    assert status == 0
+    assert re.search(r"^  gate +1\.0001 +1\.0000 over$", capsys.readouterr().out, re.MULTILINE)
 
 
 def test_command_without_a_point_fails(tmp_path, capsys):
@@ -246,26 +338,42 @@ def test_block_voltages_without_the_block_fail(tmp_path, kit):
 # lna_m1 as drawn
 # ------------------------------------------------------------------------------
 
-def test_lna_m1_by_both_routes(tmp_path, kit):
+@pytest.fixture(scope="module")
+def lna_m1(tmp_path_factory):
+    """lna_m1 built and extracted in a folder of its own."""
     assert shutil.which("klayout"), "klayout is not on PATH"
     assert shutil.which("signoff"), "signoff is not on PATH"
+    folder = tmp_path_factory.mktemp("lna_m1")
     build = subprocess.run([sys.executable, "-m", "copse", "build", "lna_m1", "--spec", str(SPEC),
-                            "--out", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")],
+                            "--out", str(folder / "cells"), "--benches", str(folder / "benches")],
                            cwd=ROOT, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    config = tmp_path / "wiring.toml"
+    config = folder / "wiring.toml"
     config.write_text(f'include = "{ROOT / "signoff" / "lna.limits.toml"}"\n'
                       f'name    = "wiring"\n\n[library]\ncells      = ["lna_m1"]\n'
-                      f'layout     = "{tmp_path}/cells/{{cell}}.gds"\n'
-                      f'schematic  = "{tmp_path}/cells/{{cell}}.spice"\nparasitics = "rc"\n')
-    extract = subprocess.run(["signoff", "extract", str(config), "lna_m1"], cwd=tmp_path,
+                      f'layout     = "{folder}/cells/{{cell}}.gds"\n'
+                      f'schematic  = "{folder}/cells/{{cell}}.spice"\nparasitics = "rc"\n')
+    extract = subprocess.run(["signoff", "extract", str(config), "lna_m1"], cwd=folder,
                              capture_output=True, text=True)
     assert extract.returncode == 0, extract.stdout + extract.stderr
+    return folder / "build" / "extracted" / "lna_m1.spice"
 
-    result = wiring.measure("lna_m1", tmp_path / "build" / "extracted" / "lna_m1.spice", wiring.ARRAYS["lna_m1"],
-                            POINT, tmp_path / "runs", kit, TT)
+
+def test_lna_m1_by_both_routes(lna_m1, tmp_path, kit):
+    result = wiring.measure("lna_m1", lna_m1, wiring.ARRAYS["lna_m1"], POINT, tmp_path / "runs", kit, TT)
     print(wiring.report(result))
     assert result.route1.fingers == 40
     assert result.route1.drain_gate == pytest.approx(0.135 * FEMTO, abs=0.002 * FEMTO)
     assert result.route1.drain_source == pytest.approx(0.648 * FEMTO, abs=0.005 * FEMTO)
     assert result.agreed
+
+
+def test_lna_m1_gate_lead_is_its_one_wiring_resistor(lna_m1):
+    # Magic writes the ring's whole gate as one Rw of 0.650 ohm from G to the
+    # node that every finger's gate sits on.
+    netlist = wiring.read(lna_m1)
+    gates = [resistor for resistor in netlist.resistors if wiring.same(wiring.net(resistor.first), "G")]
+    assert len(gates) == 1 and gates[0].value == pytest.approx(0.650, abs=0.005)
+    leads = wiring.leads(netlist, wiring.ARRAYS["lna_m1"])
+    assert leads.gate == pytest.approx(0.650, abs=0.005)
+    assert 0 < leads.drain < 1 and 0 < leads.source < 1

@@ -72,6 +72,12 @@ NTAP              = _um(1.00)    # NBL.a
 NWELL_ENCLOSURE   = _um(0.31)    # NW.c
 GATE_PIN          = _um(1.00)
 
+# Gate feed of the rf style
+RF_CONTACT_ROWS   = 3
+RF_GATE_BAR       = _um(1.50)    # gate Metal1 over its contact rows
+FEED              = _um(3.00)    # gate bar end that takes the port's vias
+RF_RING           = _um(3.00)    # tap ring that carries the far row's sources
+
 
 def _boxes(cell, name):
     index = drawing.layer(cell.layout(), name)
@@ -224,6 +230,8 @@ def _check_rows(plan):
     gate, source = gates.pop(), sources.pop()
     if gate in (source, ring):
         raise RuntimeError(f"{name}: a gate on {gate} is not drawn")
+    if plan["style"] == "rf" and (len(devices) > 1 or devices[0]["drain"] == gate):
+        raise RuntimeError(f"{name}: the rf style draws one device with its drain off its gate")
     for device in devices:
         if device["drain"] in (source, ring):
             raise RuntimeError(f"{name}: {device['name']} has its drain on {device['drain']}, which is not drawn")
@@ -405,7 +413,7 @@ class Levels:
     """Heights in a row drawn upright: the drain strap under the diffusion, the
     gate bar and then the source strap over it."""
 
-    def __init__(self, unit):
+    def __init__(self, unit, rf=False):
         low, high = unit.bottom, unit.top
         band = min(VIA_BAND, high - low)
         tall = max(band, COLUMN_LEAST)
@@ -414,9 +422,12 @@ class Levels:
         self.source_pad = (high - tall, high)
         drain_top = min(unit.poly_bottom, self.drain_pad[0]) - DRAIN_GAP
         self.drain = (drain_top - DRAIN_STRAP, drain_top)
-        self.poly_bar = (high + POLY_GAP, high + POLY_GAP + CONT + 2 * POLY_ENCLOSURE)
-        self.contact = high + POLY_GAP + POLY_ENCLOSURE
-        self.gate = (self.contact - ENDCAP, self.contact - ENDCAP + GATE_BAR)
+
+        rows = RF_CONTACT_ROWS if rf else 1
+        contacts = rows * CONT + (rows - 1) * CONT_SPACE
+        self.poly_bar = (high + POLY_GAP, high + POLY_GAP + contacts + 2 * POLY_ENCLOSURE)
+        self.contact = (high + POLY_GAP + POLY_ENCLOSURE, high + POLY_GAP + POLY_ENCLOSURE + contacts)
+        self.gate = (self.contact[0] - ENDCAP, self.contact[0] - ENDCAP + (RF_GATE_BAR if rf else GATE_BAR))
         self.head = self.gate[1] + M1_SPACE
         self.source = (self.head, self.head + SOURCE_STRAP)
 
@@ -504,8 +515,8 @@ def _draw_row(frame, placed, pair, single, levels, gate_left, gate_right):
             frame.box("GatPoly", left, levels.high, right, levels.poly_bar[1])
         bar_left, bar_right = _widen(fingers[0][0], fingers[-1][1], HEAD)
         frame.box("GatPoly", bar_left, levels.poly_bar[0], bar_right, levels.poly_bar[1])
-        frame.cuts("Cont", bar_left + POLY_ENCLOSURE, levels.contact, bar_right - POLY_ENCLOSURE,
-                   levels.contact + CONT, CONT, CONT_SPACE)
+        frame.cuts("Cont", bar_left + POLY_ENCLOSURE, levels.contact[0], bar_right - POLY_ENCLOSURE,
+                   levels.contact[1], CONT, CONT_SPACE)
         bar_ends.append(bar_right)
 
         # dummy gates rise past the gate bar to the source strap
@@ -554,7 +565,8 @@ def draw_rows(layout, plan):
             or (single.bottom, single.top) != (pair.bottom, pair.top)):
         raise RuntimeError(f"the {pcell} PCell changed its columns or fingers")
     pitch = pair.pitch
-    levels = Levels(pair)
+    rf = plan["style"] == "rf"
+    levels = Levels(pair, rf)
     half = PAD // 2
 
     # ------------------------------------------------------------------------------
@@ -575,6 +587,8 @@ def draw_rows(layout, plan):
     leftmost = pair.columns[0] - pitch
     rightmost = max(row[-1][0] + pair.columns[0] + (row[-1][2] + 1) * pitch for row in placed)
     left_join = (leftmost - half - JOIN_GAP - JOIN, leftmost - half - JOIN_GAP)
+    if rf:
+        left_join = (leftmost - half - METAL_SPACE - FEED, leftmost - half - METAL_SPACE)
     right_join = None
     for row in placed:
         nets = list(dict.fromkeys(device["drain"] for _, device, _ in row))
@@ -583,6 +597,7 @@ def draw_rows(layout, plan):
 
     straps = {}
     gate_bars = []
+    feeds = []
     activ = []
     for row, trans in zip(placed, frames):
         runs, source_run = _draw_row(Frame(top, trans), row, pair, single, levels,
@@ -596,6 +611,7 @@ def draw_rows(layout, plan):
             else:
                 level[net] = (box.left, box.right)
         gate_bars.append(pya.Box(0, levels.gate[0], 1, levels.gate[1]).transformed(trans))
+        feeds.append(pya.Box(0, levels.gate[0], 1, levels.source[1]).transformed(trans))
         activ.append(pya.Box(0, levels.low, 1, levels.high).transformed(trans))
 
     drain_levels = sorted(key for key in straps if key[0] == "drain")
@@ -643,7 +659,45 @@ def draw_rows(layout, plan):
     # Gate joins and source join
     # ------------------------------------------------------------------------------
 
-    drawing.box(top, "Metal1", left_join[0], left_span[0], left_join[1], left_span[1])
+    # Sources on the ring's net land on its top and bottom bars, and straps
+    # between rows on its left bar over the gate join.
+    lowest = min(level[1] for level in straps)
+
+    def landing(key):
+        if key == source_levels[-1]:
+            return "top"
+        return "bottom" if key[1] == lowest else "left"
+
+    # The rf style lands the port's vias on the gate bars' own ends, across
+    # their full width, and joins the bars of several rows there. Its Metal2
+    # stands clear of the source straps that cross the join.
+    if rf:
+        spans = feeds if count == 1 else gate_bars
+        feed = (min(box.bottom for box in spans), max(box.top for box in spans))
+        drawing.box(top, "Metal1", left_join[0], feed[0], left_join[1], feed[1])
+        if source == ring:
+            crossing = [key for key in source_levels if landing(key) == "left"]
+        else:
+            crossing = source_levels if len(source_levels) > 1 else []
+        pieces = [feed]
+        for _, bottom, top_edge in crossing:
+            pieces = [piece for low, high in pieces
+                      for piece in ((low, min(high, bottom - METAL_SPACE)), (max(low, top_edge + METAL_SPACE), high))
+                      if piece[1] - piece[0] >= VIA + 2 * ENDCAP]
+        if not pieces:
+            raise RuntimeError(f"{name}: no room for the gate port's vias between the source straps")
+        for low, high in pieces:
+            drawing.box(top, "Metal2", left_join[0], low, left_join[1], high)
+            _cuts(top, "Via1", left_join[0] + ENDCAP, low + ENDCAP, left_join[1] - ENDCAP, high - ENDCAP,
+                  VIA, VIA_SPACE, VIA_SPACE_ARRAY)
+        if count == 1:
+            gate_pin = feed
+        else:
+            low, high = min(pieces, key=lambda piece: abs((piece[0] + piece[1]) // 2 - middle))
+            start = drawing.snap(min(max(middle - PIN // 2, low), high - PIN))
+            gate_pin = (max(start, low), min(start + PIN, high))
+    else:
+        drawing.box(top, "Metal1", left_join[0], left_span[0], left_join[1], left_span[1])
     if right_join:
         drawing.box(top, "Metal1", right_join[0], right_span[0], right_join[1], right_span[1])
     if source != ring and len(source_levels) > 1:
@@ -662,20 +716,24 @@ def draw_rows(layout, plan):
     # Tap ring, in an NWell for a PMOS
     # ------------------------------------------------------------------------------
 
+    # An rf array whose sources are on the ring's net takes its port on the
+    # strap that lands on the ring's bottom bar, or else its top bar, and
+    # brings the other rows' current round a wide ring.
+    landed = rf and source == ring
+    ring_width = RF_RING if landed and count > 1 else RING
     inner = top.bbox().enlarged(RING_GAP, RING_GAP)
     if pcell == "pmos":
-        outer = drawing.ntap_ring(top, inner, NTAP, NWELL_ENCLOSURE)
+        outer = drawing.ntap_ring(top, inner, max(NTAP, ring_width), NWELL_ENCLOSURE)
     else:
-        outer = drawing.ptap_ring(top, inner, RING, PSD_ENCLOSURE)
+        outer = drawing.ptap_ring(top, inner, ring_width, PSD_ENCLOSURE)
 
-    # Sources on the ring's net land on its top and bottom bars, and inner
-    # straps reach its left bar over the gate join.
     if source == ring:
         for key in source_levels:
             left, right = straps[key][source]
-            if key == source_levels[-1]:
+            side = landing(key)
+            if side == "top":
                 bar = (left, inner.top, right, outer.top)
-            elif key[1] == min(level[1] for level in straps):
+            elif side == "bottom":
                 bar = (left, outer.bottom, right, inner.bottom)
             else:
                 bar = (outer.left, key[1], inner.left, key[2])
@@ -690,7 +748,7 @@ def draw_rows(layout, plan):
 
     ports = []
     drawing.box(top, "Metal2", outer.left, gate_pin[0], left_join[1], gate_pin[1])
-    if not diode:
+    if not diode and not rf:
         _cuts(top, "Via1", left_join[0] + ENDCAP, gate_pin[0] + ENDCAP, left_join[1] - ENDCAP,
               gate_pin[1] - ENDCAP, VIA, VIA_SPACE)
     ports.append(drawing.port(top, gate, gate, "Metal2",
@@ -718,6 +776,13 @@ def draw_rows(layout, plan):
         ports.append(drawing.port(top, source, source, "Metal2",
                                   pya.Box(start, inner.top, start + width, outer.top), "top"))
 
-    ports.append(drawing.port(top, ring, ring, "Metal1",
-                              pya.Box(inner.right, highest[1], outer.right, highest[2]), "right"))
+    if landed:
+        key = next((key for key in source_levels if landing(key) == "bottom"), highest)
+        left, right = straps[key][source]
+        box, side = ((pya.Box(left, outer.bottom, right, inner.bottom), "bottom") if landing(key) == "bottom"
+                     else (pya.Box(left, inner.top, right, outer.top), "top"))
+        ports.append(drawing.port(top, ring, ring, "Metal2", box, side))
+    else:
+        ports.append(drawing.port(top, ring, ring, "Metal1",
+                                  pya.Box(inner.right, highest[1], outer.right, highest[2]), "right"))
     return top, ports

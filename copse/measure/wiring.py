@@ -1,5 +1,5 @@
 # ==============================================================================
-# wiring.py   per-finger wiring capacitance of an extracted array
+# wiring.py   wiring capacitance and lead resistance of extracted arrays
 # ==============================================================================
 
 import argparse
@@ -8,6 +8,8 @@ import pathlib
 import re
 import sys
 from dataclasses import dataclass
+
+import numpy
 
 from copse import bench, limits, ngspice, units
 from copse.measure import MeasureError
@@ -29,6 +31,10 @@ GOALS = {
     5e-6:   (0.0675e-15, 0.324e-15),
     2.5e-6: (0.0585e-15, 0.1455e-15),
 }
+
+# Lead goals in ohm, every gate and the input array's source
+GATE_LEAD    = 1.0
+SOURCE_LEADS = {"lna_xm1": 0.32}
 
 
 class WiringError(MeasureError):
@@ -299,6 +305,120 @@ def fingers_of(netlist, terminals, given=None):
 
 
 # ------------------------------------------------------------------------------
+# Lead resistance
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Leads:
+    gate:   float   # ohm, port to every finger's terminal on the net, taken as one node
+    drain:  float
+    source: float
+
+
+def resistance(resistors, port, sinks):
+    """Resistance from a port node to a set of nodes taken as one, by a nodal solve."""
+    sinks = {node.lower() for node in sinks}
+    port = port.lower()
+    if not sinks:
+        raise WiringError(f"no terminal node is given for port {port}")
+    if port in sinks:
+        return 0.0
+
+    # Zero-ohm elements merge their nodes before the solve.
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    branches = []
+    for resistor in resistors:
+        if not resistor.value >= 0:
+            raise WiringError(f"{resistor.name} has a negative value ({resistor.value:g} ohm)")
+        first, second = resistor.first.lower(), resistor.second.lower()
+        if resistor.value == 0:
+            parent[root(first)] = root(second)
+        else:
+            branches.append((first, second, resistor.value))
+    ground = {root(node) for node in sinks}
+    start = root(port)
+    if start in ground:
+        return 0.0
+
+    # the part of the network that the port reaches
+    neighbours = {}
+    for first, second, value in branches:
+        first, second = root(first), root(second)
+        if first != second:
+            neighbours.setdefault(first, []).append((second, value))
+            neighbours.setdefault(second, []).append((first, value))
+    reached, stack = {start}, [start]
+    while stack:
+        for other, _ in neighbours.get(stack.pop(), ()):
+            if other not in reached:
+                reached.add(other)
+                stack.append(other)
+    cut = sorted(node for node in sinks if root(node) not in reached)
+    if len(cut) == len(sinks):
+        raise WiringError(f"port {port} has no path to any terminal ({' '.join(sorted(sinks))})")
+    if cut:
+        raise WiringError(f"port {port} has no path to terminals {' '.join(cut)}")
+
+    # The port is held at 1 V and the terminals at 0 V; its current is 1/R.
+    inner = sorted(node for node in reached if node != start and node not in ground)
+    index = {node: number for number, node in enumerate(inner)}
+    matrix = numpy.zeros((len(inner), len(inner)))
+    driven = numpy.zeros(len(inner))
+    for node in inner:
+        row = index[node]
+        for other, value in neighbours[node]:
+            matrix[row, row] += 1 / value
+            if other == start:
+                driven[row] += 1 / value
+            elif other in index:
+                matrix[row, index[other]] -= 1 / value
+    potential = numpy.linalg.solve(matrix, driven) if inner else driven
+    current = sum((1 - (potential[index[other]] if other in index else 0.0)) / value
+                  for other, value in neighbours[start] if other != start)
+    if not (math.isfinite(current) and current > 0):
+        raise WiringError(f"port {port}: the nodal solve gave a current of {current:g} A at 1 V")
+    return float(1 / current)
+
+
+def lead(netlist, name, nodes):
+    """Resistance from a port to the given nodes of its net, through the net's wiring resistors."""
+    port = netlist.port(name)
+    resistors = [resistor for resistor in netlist.resistors if same(net(resistor.first), port)]
+    try:
+        return resistance(resistors, port, nodes)
+    except WiringError as error:
+        raise WiringError(f"{netlist.path}: {error}") from None
+
+
+def leads(netlist, terminals):
+    """Gate, drain and source leads of the fingers on the array's gate."""
+    terminals = terminals_of(netlist, terminals)
+    fingers = [device for device in netlist.devices if same(device.net(1), terminals.gate)]
+    if not fingers:
+        raise WiringError(f"{netlist.path}: no device has its gate on {terminals.gate}")
+
+    def ends(name):
+        found = [device.nodes[index] for device in fingers for index in (0, 2) if same(device.net(index), name)]
+        if not found:
+            raise WiringError(f"{netlist.path}: no finger has a drain or source on {name}")
+        return found
+
+    return Leads(
+        gate   = lead(netlist, terminals.gate, [device.nodes[1] for device in fingers]),
+        drain  = lead(netlist, terminals.drain, ends(terminals.drain)),
+        source = lead(netlist, terminals.source, ends(terminals.source)),
+    )
+
+
+# ------------------------------------------------------------------------------
 # Route 1, capacitor sum
 # ------------------------------------------------------------------------------
 
@@ -552,6 +672,11 @@ def met(value, limit):
     return value <= limit
 
 
+def lead_goals(cell):
+    """Gate, drain and source lead goals of a cell in ohm, None where none is set."""
+    return Leads(GATE_LEAD, None, SOURCE_LEADS.get(cell))
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -564,6 +689,7 @@ class Result:
     point:      Point
     route1:     Sum
     route2:     Difference
+    leads:      Leads
 
     @property
     def agreed(self):
@@ -575,7 +701,8 @@ def measure(cell, netlist_path, terminals, point, folder, kit, corner, fingers=N
     route1 = capacitor_sum(netlist, terminals, fingers)
     route2 = difference(netlist, terminals, point, folder, kit, corner, fingers, frequency)
     models = sorted({device.model for device in netlist.devices})
-    return Result(cell, "/".join(models), terminals_of(netlist, terminals), point, route1, route2)
+    return Result(cell, "/".join(models), terminals_of(netlist, terminals), point, route1, route2,
+                  leads(netlist, terminals))
 
 
 def _femto(value):
@@ -621,6 +748,15 @@ def report(result):
         lines.append(f"  {label:<10} Cgg {values.cgg / FEMTO:8.2f} fF  Cgd {values.cgd / FEMTO:8.2f} fF  "
                      f"Cdd {values.cdd / FEMTO:8.2f} fF")
     lines.append("  the routes agree within 20 %" if result.agreed else "  the routes differ by more than 20 %")
+
+    limits = lead_goals(result.cell)
+    lines.append(f"  {'lead, ohm':<12}{'':>29}{'goal':>9}")
+    for name in ("gate", "drain", "source"):
+        value, limit = getattr(result.leads, name), getattr(limits, name)
+        text = f"  {name:<12}{value:9.4f}"
+        if limit is not None:
+            text += f"{'':>20}{limit:9.4f} {'met' if met(value, limit) else 'over'}"
+        lines.append(text)
     return "\n".join(lines)
 
 
