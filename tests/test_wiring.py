@@ -338,25 +338,28 @@ def test_block_voltages_without_the_block_fail(tmp_path, kit):
 # lna_m1 as drawn
 # ------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def lna_m1(tmp_path_factory):
-    """lna_m1 built and extracted in a folder of its own."""
+def _extracted(folder, cell):
+    """A cell built and extracted in a folder of its own."""
     assert shutil.which("klayout"), "klayout is not on PATH"
     assert shutil.which("signoff"), "signoff is not on PATH"
-    folder = tmp_path_factory.mktemp("lna_m1")
-    build = subprocess.run([sys.executable, "-m", "copse", "build", "lna_m1", "--spec", str(SPEC),
+    build = subprocess.run([sys.executable, "-m", "copse", "build", cell, "--spec", str(SPEC),
                             "--out", str(folder / "cells"), "--benches", str(folder / "benches")],
                            cwd=ROOT, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     config = folder / "wiring.toml"
     config.write_text(f'include = "{ROOT / "signoff" / "lna.limits.toml"}"\n'
-                      f'name    = "wiring"\n\n[library]\ncells      = ["lna_m1"]\n'
+                      f'name    = "wiring"\n\n[library]\ncells      = ["{cell}"]\n'
                       f'layout     = "{folder}/cells/{{cell}}.gds"\n'
                       f'schematic  = "{folder}/cells/{{cell}}.spice"\nparasitics = "rc"\n')
-    extract = subprocess.run(["signoff", "extract", str(config), "lna_m1"], cwd=folder,
+    extract = subprocess.run(["signoff", "extract", str(config), cell], cwd=folder,
                              capture_output=True, text=True)
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    return folder / "build" / "extracted" / "lna_m1.spice"
+    return folder / "build" / "extracted" / f"{cell}.spice"
+
+
+@pytest.fixture(scope="module")
+def lna_m1(tmp_path_factory):
+    return _extracted(tmp_path_factory.mktemp("lna_m1"), "lna_m1")
 
 
 def test_lna_m1_by_both_routes(lna_m1, tmp_path, kit):
@@ -377,3 +380,22 @@ def test_lna_m1_gate_lead_is_its_one_wiring_resistor(lna_m1):
     leads = wiring.leads(netlist, wiring.ARRAYS["lna_m1"])
     assert leads.gate == pytest.approx(0.650, abs=0.005)
     assert 0 < leads.drain < 1 and 0 < leads.source < 1
+
+
+# ------------------------------------------------------------------------------
+# A signal array of the block
+# ------------------------------------------------------------------------------
+
+def test_cascode_array_by_both_routes(tmp_path, kit):
+    # xm2 at its point in the block's schematic .op at tt (x 0.6825 V, vc
+    # 0.8873 V, d1 0.2455 V)
+    netlist = _extracted(tmp_path, "lna_xm2")
+    point = wiring.Point(vgs=0.6418, vds=0.4370, vsb=0.2455)
+    result = wiring.measure("lna_xm2", netlist, wiring.ARRAYS["lna_xm2"], point, tmp_path / "runs", kit, TT)
+    print(wiring.report(result))
+    assert result.route1.fingers == 17 and result.route1.width == pytest.approx(5e-6)
+    for name in ("cgd", "cdd", "cgg"):
+        first, second = getattr(result.route1, name), getattr(result.route2, name)
+        assert second == pytest.approx(first, rel=wiring.AGREEMENT), name
+    assert result.agreed
+    assert result.route1.drain_gate <= wiring.goal(5e-6)[0]
