@@ -72,12 +72,17 @@ dummy as drawn, and signoff drops such shorted devices from both netlists.
 In the signal arrays (style rf) the gate is contacted on one side only and the
 drain strap lies on the other, so that no drain metal crosses gate metal. Per row,
 from the bottom, the drain strap on Metal2, the diffusion, the gate poly bar with
-its contacts and its Metal1 bar, and the source strap on Metal2 follow. Drains take
-Metal2 only near the lower end of their columns and sources only near the upper
-end, so drain and source Metal2 never run side by side along a finger. The sources
-cross the gate bar, where their coupling to the gate is benign. Neighbouring rows
-are flipped so that they share a strap. The bias devices (style bias) are drawn
-the same way. A PMOS array sits in an NWell with a 1 um ntap ring (NBL.a) on VDD.
+three rows of contacts under a 1.5 um Metal1 bar, and the source strap on Metal2
+follow. Drains take Metal2 only near the lower end of their columns and sources
+only near the upper end, so drain and source Metal2 never run side by side along
+a finger. The sources cross the gate bar, where their coupling to the gate is
+benign. The gate bar ends on the left in a 3 um block of Metal1 and Metal2 filled
+with Via1, which is the gate port, so that no narrow feed adds resistance.
+Neighbouring rows are flipped so that they share a strap, and the gate blocks of
+the rows are joined. Where the source is the ring net (xm1, xm4), the ring is 3 um
+wide and carries the far row's source current round to the VSS port on the first
+row's strap. The bias devices (style bias) are drawn the same way with a single
+contact row. A PMOS array sits in an NWell with a 1 um ntap ring (NBL.a) on VDD.
 In a PMOS cell, which has no substrate tap of its own, Magic names the substrate
 untied_substrate, and signoff ties it to ground.
 
@@ -135,3 +140,315 @@ netgen compares each rppd with two terminals and drops the dummy segments, so th
 VSS port then holds no device terminal. lna_xrv2, whose string ends on VSS, fails
 LVS as it should. The case is kept in tests/cases/rf_vss_label_off_metal.patch and
 stands as a tool row in signoff/pending.
+
+3 Figures
+=========
+
+The table below lists every cell with its area and its extracted wiring
+capacitance as signoff reports them (``signoff run signoff/lna.toml --only
+drc,lvs,pex -v`` at commit 8255cd5, in which drc, lvs and pex pass on all 32
+cells). The wiring of a signal array per finger is given in Section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - kind and style
+     - size
+     - area (um2)
+     - wiring (fF)
+   * - lna_m1
+     - sg13_lv_nmos, ring
+     - xm1 40 x 5 um, L 0.13 um, 1 row
+     - 368.1
+     - 64.7
+   * - lna_cm
+     - cap_cmim array
+     - 4 units of 5 um
+     - 178.0
+     - 7.5
+   * - lna_rf
+     - rppd string
+     - 2 segments of 1.4 um at 2 um
+     - 50.3
+     - 4.2
+   * - lna_xm1
+     - sg13_lv_nmos, rf
+     - xm1 77 x 2.5 um, L 0.165 um, 2 rows
+     - 677.0
+     - 55.9
+   * - lna_xm2
+     - sg13_lv_nmos, rf
+     - xm2 17 x 5 um, L 0.13 um, 1 row
+     - 176.4
+     - 22.6
+   * - lna_xmp
+     - sg13_lv_pmos, rf
+     - xmp 32 x 5 um, L 0.165 um, 1 row
+     - 337.1
+     - 35.7
+   * - lna_xcp
+     - cap_cmim array
+     - 1 unit of 33.17 um
+     - 1181.6
+     - 20.4
+   * - lna_xrbp
+     - rppd string
+     - 2 segments of 12.41 um at 1 um
+     - 125.6
+     - 10.3
+   * - lna_xcm
+     - cap_cmim array
+     - 1 unit of 11.83 um
+     - 169.8
+     - 5.6
+   * - lna_xrf
+     - rppd string
+     - 1 segment of 6.675 um at 2 um
+     - 88.9
+     - 7.3
+   * - lna_xcf
+     - cap_cmim array
+     - 3 units of 66.61 um
+     - 18651.0
+     - 154.8
+   * - lna_xrg
+     - rppd string
+     - 1 segment of 9.235 um at 2 um
+     - 113.2
+     - 9.3
+   * - lna_xrv0
+     - rppd string
+     - 2 segments of 19.49 um at 1 um
+     - 184.4
+     - 15.1
+   * - lna_xmns
+     - sg13_lv_nmos, bias
+     - xmns 1 x 1 um, L 0.165 um, 1 row
+     - 31.5
+     - 2.0
+   * - lna_xmnd_xmn2
+     - sg13_lv_nmos, bias
+     - xmnd 7 x 2.5 um, L 0.165 um, xmn2 1 x 2.5 um, L 0.165 um, 1 row
+     - 87.8
+     - 7.5
+   * - lna_xm2d
+     - sg13_lv_nmos, bias
+     - xm2d 1 x 5.5 um, L 0.13 um, 1 row
+     - 51.0
+     - 4.6
+   * - lna_xcg
+     - cap_cmim array
+     - 1 unit of 36.46 um
+     - 1418.3
+     - 23.2
+   * - lna_xmq0_xmp1
+     - sg13_lv_pmos, bias
+     - xmq0 16 x 5 um, L 0.3 um, xmp1 5 x 5 um, L 0.3 um, 1 row
+     - 278.8
+     - 23.4
+   * - lna_xm2r
+     - sg13_lv_nmos, bias
+     - xm2r 1 x 0.3 um, L 0.13 um, 1 row
+     - 27.7
+     - 2.8
+   * - lna_xrv2
+     - rppd string
+     - 3 segments of 16 um at 1 um
+     - 189.5
+     - 15.4
+   * - lna_xrc
+     - rppd string
+     - 4 segments of 19.19 um at 1 um
+     - 261.6
+     - 22.1
+   * - lna_xcvc
+     - cap_cmim array
+     - 1 unit of 36.46 um
+     - 1418.3
+     - 23.2
+   * - lna_xrpr
+     - rppd string
+     - 1 segment of 14.93 um at 1 um
+     - 114.5
+     - 9.1
+   * - lna_xm3r
+     - sg13_lv_nmos, bias
+     - xm3r 1 x 1.665 um, L 0.13 um, 1 row
+     - 33.8
+     - 3.4
+   * - lna_xrr
+     - rppd string
+     - 3 segments of 16.73 um at 1 um
+     - 196.8
+     - 16.0
+   * - lna_xc3
+     - cap_cmim array
+     - 1 unit of 36.46 um
+     - 1418.3
+     - 23.2
+   * - lna_xr3
+     - rppd string
+     - 4 segments of 19.19 um at 1 um
+     - 261.6
+     - 22.1
+   * - lna_xm3
+     - sg13_lv_nmos, rf
+     - xm3 26 x 5 um, L 0.13 um, 1 row
+     - 230.4
+     - 31.7
+   * - lna_xrd
+     - rppd string
+     - 1 segment of 1.38 um at 4 um
+     - 62.9
+     - 5.1
+   * - lna_xc4
+     - cap_cmim array
+     - 1 unit of 36.46 um
+     - 1418.3
+     - 23.2
+   * - lna_xr4
+     - rppd string
+     - 4 segments of 19.19 um at 1 um
+     - 261.6
+     - 22.1
+   * - lna_xm4
+     - sg13_lv_nmos, rf
+     - xm4 51 x 2.5 um, L 0.165 um, 2 rows
+     - 530.0
+     - 39.6
+
+4 Wiring of the signal arrays
+=============================
+
+The wiring of each signal array is found by two routes on signoff's extracted
+netlist (``make wiring`` after ``make cells``, copse/measure/wiring.py), each at
+the array's own operating point in the block's schematic .op at tt. Route 1 sums
+the extracted capacitors between the nets of the array. Route 2 runs an .ac
+analysis of the extracted netlist against its split schematic, the same fingers
+as single devices with pre_layout = 0 and their extracted diffusion areas, and
+takes the difference of Cgg, Cgd and Cdd (Design review, finding 40). The goal of
+the plan is half of lna_m1's drain-to-gate and drain-to-source wiring per finger:
+0.0675 and 0.324 fF at 5 um fingers, 0.0585 and 0.1455 fF at 2.5 um. The figures
+below, in fF a finger, are from ``make wiring`` at commit 8255cd5. Where the source
+is the ring net (xm1, xmp, xm4), drain to source includes the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - point (VGS, VDS, VSB in V)
+     - D-G (goal)
+     - D-S (goal)
+     - Cgd, route 1 / 2
+     - Cdd, route 1 / 2
+     - Cgg, route 1 / 2
+   * - xm1, 77 x 2.5 um
+     - 0.531, 0.246, 0
+     - 0.045 (0.0585)
+     - 0.288 (0.1455)
+     - 0.045 / 0.044
+     - 0.332 / 0.337
+     - 0.438 / 0.452
+   * - xm2, 17 x 5 um
+     - 0.642, 0.437, 0.246
+     - 0.051 (0.0675)
+     - 0.548 (0.324)
+     - 0.051 / 0.054
+     - 0.699 / 0.720
+     - 0.551 / 0.516
+   * - xmp, 32 x 5 um
+     - -0.647, -0.518, 0
+     - 0.061 (0.0675)
+     - 0.553 (0.324)
+     - 0.061 / 0.062
+     - 0.627 / 0.648
+     - 0.524 / 0.505
+   * - xm3, 26 x 5 um
+     - 0.596, 0.528, 0.476
+     - 0.052 (0.0675)
+     - 0.544 (0.324)
+     - 0.052 / 0.053
+     - 0.652 / 0.674
+     - 0.492 / 0.473
+   * - xm4, 51 x 2.5 um
+     - 0.531, 0.476, 0
+     - 0.045 (0.0585)
+     - 0.292 (0.1455)
+     - 0.045 / 0.045
+     - 0.338 / 0.343
+     - 0.484 / 0.485
+
+The two routes agree within 6.4 % on every figure. The drain-to-gate goal is met
+on all five arrays. The drain-to-source goal is missed on all five, at 85 to 100 %
+of lna_m1's figure, and each miss stands in signoff/pending. The PCell draws
+Metal1 over the whole height of every contact column, so each drain column faces
+its source neighbours along the whole finger. The sidewall term of the kit's
+Magic extraction rules, 28.7 aF/um over (d - 0.057 um), gives 98 aF per um of
+finger at the PCell's 0.35 um column space, about 0.49 fF a finger at 5 um and
+0.245 fF at 2.5 um before any strap, which is over the goal at either width.
+Drawing the fingers without the PCell, with staggered contacts, is the remaining
+lever, and it was not tried.
+
+In the first drawing the gate was fed through a narrow Metal1 strip, and route 2
+read Cdd 29 to 52 % over route 1 while Cgd agreed within 8.4 %. A drain-voltage
+change reaches the internal gate through Cgd and, across the gate lead, becomes
+drain current, gm Rg Cgd, which reads as drain capacitance at every frequency.
+On copies of the first lna_xm2 deck the excess went to -1.9 % with the gate
+resistors shorted and to +93.7 % with them doubled, and gm Rg Cgd (21.6 mS,
+6.41 ohm, 42.8 fF) gives 5.9 fF against the 5.7 fF observed. The redrawn gate feed
+closed the gap. The leads from each port to the fingers, solved from the extracted
+resistor network, are listed below in ohm, beside lna_m1's own (gate 0.650, drain
+0.282, source 0.279).
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - gate (first drawing)
+     - gate
+     - drain
+     - source
+   * - xm1
+     - 5.56
+     - 0.421
+     - 0.775
+     - 0.303 (goal 0.32)
+   * - xm2
+     - 6.41
+     - 0.670
+     - 0.738
+     - 0.906
+   * - xmp
+     - 6.35
+     - 0.645
+     - 0.525
+     - 0.463
+   * - xm3
+     - 6.32
+     - 0.642
+     - 0.640
+     - 0.602
+   * - xm4
+     - 5.55
+     - 0.416
+     - 0.800
+     - 0.386
+
+The wider gate bar adds 0.12 to 0.16 fF of gate capacitance a finger, about
+0.07 dB of S21 at ss_hot by the sensitivities of the plan, not simulated.
+
+5 Checks of value
+=================
+
+Three passive values were simulated against the netlister's formulas. The
+extracted lna_xrf reads 897.575 ohm by ngspice .op at res_typ, 27 C, against the
+schematic's 897.764 ohm (-0.021 %, within the 1 % of finding 43), the difference
+being the 5 nm grid of its length. The four segments of lna_xrc read 20000.952
+ohm, against 20000.949 ohm from 260 ohm/sq and 35 ohm um a head. The three units
+of lna_xcf read 20.000986 pF by .ac at 100 MHz, cap_typ, against 20.000987 pF by
+formula. These runs were made on the branches that drew the strings (a4bbf9f) and
+the capacitors (5a5df69), whose drawings are unchanged at 8255cd5. The netlister
+holds every string within 0.024 % of its value but xrd (107.092 ohm at 4 um),
+which the 5 nm grid holds only to -0.15 %; that case stays a listed miss of the
+tests.
