@@ -533,8 +533,10 @@ its extraction, and the open item that holds each is named.
        finger.
      - copse.measure.wiring gives the added Cgg, Cgd and Cdd per finger by an
        .ac run of the extracted netlist against its split schematic and by the
-       sum of its capacitors (tests/test_wiring.py, which also reads lna_m1 at
-       0.135 fF a finger drain to gate). The view is not built yet
+       sum of its capacitors. ``make wiring`` reads the five signal arrays with
+       the two routes within 6.4 % of each other (Cells, Section 4).
+       tests/test_wiring.py reads lna_m1 at 0.135 fF a finger drain to gate and
+       holds xm2's routes within 20 %. The view is not built yet
        (copse:view:*).
    * - 41
      - signoff extracts with Magic's typical style at every corner. The kit's
@@ -565,5 +567,6 @@ its extraction, and the open item that holds each is named.
      - tests/test_netlist.py (every string in series, each segment at most
        20 um long but xrf and xrg, the summed value within 0.2 % and one string
        simulated within 1 %); ``signoff run`` (lvs of every rppd cell with no
-       property error). The extracted xrf of the block comes with the block
-       layout.
+       property error). The extracted cell lna_xrf reads 897.575 ohm against
+       897.764 ohm (Cells, Section 5); xrf extracted in the block comes with the
+       block layout.
