@@ -45,10 +45,21 @@ a fresh clone with an empty HOME.
    * - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
      - fed0042
      - 178 s
+   * - ``HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` (the fault draw's repair)
+     - d4e30ed
+     - 170 s
+   * - ``HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` (every device cell signed off)
+     - b5b3ce0
+     - 214 s
 
 The CI job holds the virtual environment's install, the tests, the build of the
-three central cells and of the block's schematic, and the whole sign-off run. The
-full extraction does not run in CI.
+central cells, of every device cell of the block and of the block's schematic,
+and the whole sign-off run. The full extraction does not run in CI.
+
+At b5b3ce0 the tests (723 of them, with the drawing tests of every generator
+through the tiler and two extractions of a transistor array) took 96 s, and the
+sign-off run over 32 cells took drc 13 s, lvs 16 s, pex 17 s, the benches of the
+schematic 77 s and the three faults 20 s, on two cores.
 
 The steps of the sign-off run at 176576c, held to two cores, are listed below.
 
