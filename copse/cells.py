@@ -217,7 +217,7 @@ def _instance(name):
 def _mirror_key(line):
     """Devices that share a model, finger, length, gate, source and bulk form one mirror."""
     drain, gate, source, bulk = line.nodes
-    finger = round(line.params["w"] / line.params["ng"], 12)
+    finger = round(line.params["w"] / line.params.get("ng", 1), 12)
     return (line.model, finger, round(line.params["l"], 12), gate, source, bulk)
 
 

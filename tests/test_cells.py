@@ -113,6 +113,11 @@ def test_garbled_block_fails(edit, message):
         cells.block_cells(BLOCK.replace(edit[0], edit[1]))
 
 
+def test_a_transistor_without_a_finger_count_is_one_finger():
+    plan = cells.block_cells(BLOCK.replace("w=1u l=165n ng=1", "w=1u l=165n"))[2]
+    assert plan.name == "lna_xmnc" and plan.devices[0].fingers == 1
+
+
 def test_an_empty_block_fails():
     with pytest.raises(cells.CellError, match="holds no device"):
         cells.block_cells(".subckt lna A B\n.ends lna\n")
