@@ -49,7 +49,6 @@ PIN               = _um(2.00)
 
 PCELLS            = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 STYLES            = ("ring", "rf", "bias")
-GRID_STEP         = drawing.GRID
 LEAST_FINGER      = _um(0.15)    # Act.a
 FINE_FINGER       = _um(0.30)    # a narrower finger must be a multiple of FINE_STEP
 FINE_STEP         = _um(0.01)
@@ -156,8 +155,8 @@ def _length(data, key, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
         raise ValueError(f"{where}: {key} {value!r} is not a positive length in metres")
     size = drawing.nm(value)
-    if size % GRID_STEP:
-        raise ValueError(f"{where}: {key} {size} nm is off the {GRID_STEP} nm grid")
+    if size % drawing.GRID:
+        raise ValueError(f"{where}: {key} {size} nm is off the {drawing.GRID} nm grid")
     return size
 
 
