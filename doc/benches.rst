@@ -34,7 +34,8 @@ The block has the following ports.
    * - OUT
      - follower output into 50 ohm, DC-blocked off-chip
    * - IREF
-     - 100 uA reference current into the mirror diode xmn0
+     - 100 uA reference current into the mirror diode xmn0 (the block lna
+       carries its own IREF of 200 uA, which its benches use)
    * - VDD
      - 1.2 V supply
    * - VSS
@@ -81,7 +82,11 @@ copse.measure.
        corner only
      - p1db_in_dbm
 
-The off-chip network of every bench is listed below.
+The off-chip network of the first schematic's benches is listed below. The
+block lna carries its own La of 2.72752 nH (1.03 ohm in series, the same Q) and
+IREF of 200 uA, which its benches use. VDD and VSS are ideal rails in every
+bench. No bond, package or supply inductance is modelled, and the block has no
+on-chip decoupling between VDD and VSS.
 
 .. list-table::
    :header-rows: 1

@@ -1981,11 +1981,14 @@ listed below, in the form of Section 6.7.
 
 SLOPES 3.00 3.18; MC idd 4.1946..4.6449(sigma 0.132) s21 14.124..14.654(sigma 0.149)
 
-Its IM3 slopes lie within 3.00 to 3.18 at every condition. After a 10 ns or a 1
-us supply ramp its current settles to the operating point at every corner and
-crossing (90 % at 6.3 to 8.4 ns after the 10 ns ramp), and after the 10 mV step
-of the bench it settles within 1 % in 121 to 214 ns, slower than the 50 to 113
-ns of the point before damping, because of the larger xcf.
+Its IM3 slopes lie within 3.00 to 3.18 at every condition. After a 10 ns ramp
+its current first reaches 90 % of the operating point at 6.3 to 8.4 ns, then
+falls back while the off-chip input DC block charges through xrg, so it does not
+stay within 10 % of the operating point until several hundred nanoseconds later.
+After a 10 ns or a 1 us ramp it settles to the operating point at every corner
+and crossing. After the 10 mV step of the bench it settles within 1 % in 121 to
+214 ns, slower than the 50 to 113 ns of the point before damping, because of the
+larger xcf.
 
 The lowband bench (``signoff sim signoff/study.toml lowband --schematic
 --samples 0``, part of ``make study``) sweeps S-parameters from 0.1 to 100 MHz.
